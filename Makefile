@@ -1,0 +1,70 @@
+# ------------------------------------------------------------------------------
+# Makefile                       Build of the lofsartwin logic views
+# ------------------------------------------------------------------------------
+
+SHELL  := /bin/bash
+BUILD  := build
+RTL    := rtl/sar_channel.sv rtl/sequencer.sv rtl/lofsartwin_logic.sv
+COSIM  := $(BUILD)/cosim
+PYTHON ?= python3
+
+export TMPDIR := /tmp
+
+.PHONY: all cosim synth python test dc clean
+
+all: cosim synth python
+
+# ------------------------------------------------------------------------------
+# Co-simulation library for d_cosim
+# ------------------------------------------------------------------------------
+# vlnggen names its library after the first argument ending in .v, so the
+# wrapper is linked under that name and parsed as SystemVerilog.
+
+cosim: $(COSIM)/lofsartwin_cosim.so
+
+$(COSIM)/lofsartwin_cosim.so: $(RTL) rtl/lofsartwin_cosim.sv
+	rm -rf $(COSIM) && mkdir -p $(COSIM)
+	ln -s ../../rtl/lofsartwin_cosim.sv $(COSIM)/lofsartwin_cosim.v
+	cd $(COSIM) && ngspice vlnggen -- -sv -Wno-fatal --top-module lofsartwin_cosim \
+	    lofsartwin_cosim.v $(addprefix ../../,$(RTL)) > vlnggen.log 2>&1
+	@order=$$(grep -o 'VL_DATA([0-9]*,[a-z]*' $(COSIM)/lofsartwin_cosim_obj_dir/outputs.h | cut -d, -f2 | tr '\n' ' '); \
+	if [ "$$order" != "words controls " ]; then \
+	    echo "error: vlnggen gave the output order '$$order', the benches expect 'words controls'"; \
+	    rm -f $@; exit 1; fi
+	@test -f $@ || { echo "error: vlnggen made no library, see $(COSIM)/vlnggen.log"; exit 1; }
+
+# ------------------------------------------------------------------------------
+# Synthesis to sky130_fd_sc_hd and transistor netlist
+# ------------------------------------------------------------------------------
+
+synth: $(BUILD)/synth/lofsartwin_logic.spice
+
+$(BUILD)/synth/lofsartwin_logic.spice: $(RTL) flow/synth.tcl flow/netlist_spice.py
+	mkdir -p $(BUILD)/synth
+	yosys -q -l $(BUILD)/synth/yosys.log -c flow/synth.tcl
+	$(PYTHON) flow/netlist_spice.py $(BUILD)/synth/lofsartwin_logic.json $@
+
+# ------------------------------------------------------------------------------
+# Measurement package
+# ------------------------------------------------------------------------------
+
+python: $(BUILD)/python.stamp
+
+$(BUILD)/python.stamp: pyproject.toml
+	$(PYTHON) -m pip install --quiet --no-cache-dir -e '.[test]'
+	mkdir -p $(BUILD) && touch $@
+
+# ------------------------------------------------------------------------------
+# Tests and main job
+# ------------------------------------------------------------------------------
+
+test: all
+	$(PYTHON) -m pytest -q tests
+
+# whole converter, eight DC levels per channel at tt
+dc: all
+	signoff sim signoff/lofsartwin.toml adc_dc --corner tt
+	@grep '^level' $(BUILD)/signoff/lofsartwin.sim.adc_dc/spec/adc_dc/tt/run.log
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,135 @@
+..
+   ------------------------------------------------------------------------------
+   design_notes.rst              Design failures met, with cause and fix
+   ------------------------------------------------------------------------------
+
+========================
+lofsartwin design notes
+========================
+
+Each note gives a failure met while the first cut was built at the typical
+corner, its cause and its fix. Figures name the bench and corner that showed
+them.
+
+1 Sampling switch
+=================
+
+1.1 Discharge device over the stress limit
+   The gate-discharge device of the bootstrapped switch reached 2.24 V at
+   turn-off, because it conducts only once its source is a threshold below vdd
+   while the boosted gate still sits near vin + vdd. A low-threshold device
+   4 um wide and a boot capacitor cut from 208 fF to 103 fF bring it to 1.88 V
+   at tt (switch_sfdr). At ss_cold it still reaches about 2.05 V in a scratch
+   run, so the row switch_stress stays open there.
+
+1.2 Main switch gate to drain at turn-on
+   The full boost arrived while the top plate still held the previous sample,
+   up to 0.7 V from vin, and gave 1.94 V gate to drain. A weaker gate-charging
+   PMOS (1 um) and the smaller boot capacitor slow the boost enough.
+
+1.3 Internal track inverter
+   Its output dipped about 0.1 V below ground while track overshot vdd at the
+   edges, giving 1.96 V. A 16 fF MOS load on that output removes the dip.
+
+1.4 False stress peak in the bench
+   The first frame started from top plates at 0.09 V out of the operating
+   point and showed 2.08 V. The bench now starts the top plates at the common
+   mode with an initial condition.
+
+2 Capacitor array
+=================
+
+2.1 Driver pull-up too slow at ss_cold
+   With 1.2 V of gate drive the driver PMOS is saturated and slew-limited, so
+   sizing it from its small-signal on-resistance left 0.47 LSB at 6 ns. The
+   PMOS widths were doubled (48 um on the MSB), which leaves 0.018 LSB in a
+   scratch run and 0.063 LSB in dac_settling at ss_cold.
+
+3 String and tap trees
+======================
+
+3.1 Step from tap 0 to tap 31 at ss_cold
+   Above about 0.95 V only the PMOS conducts, and the low-threshold PMOS is
+   weak at its 0.35 um minimum length, so the step left 0.44 LSB. Widening it
+   from 6 um to 10 um gives 0.076 LSB (dac_settling, ss_cold).
+
+3.2 Low threshold alone not enough near 0.9 V
+   At ss_cold a 1 um low-threshold NMOS measures 44 kOhm and the PMOS
+   28 kOhm at tap 0.9 V, so the gate sizes are set by the middle taps at
+   ss_cold. Tying the PMOS wells to vref gained only about 15 %, so they stay
+   at vdd.
+
+3.3 String resistance
+   The kit's combined resistor model adds a head resistance to the body
+   value, so segments of l = 4.2 um gave 9.9 kOhm in all and 145 uW. Segments
+   of l = 5.3 um give 11.9 kOhm and 121 uW.
+
+4 Comparator
+============
+
+4.1 Random decisions near the threshold
+   A NOR set-reset latch directly on the regenerative nodes kicked back into
+   them and made decisions at 0.1 mV random. Inverter buffers now isolate a
+   NAND set-reset latch.
+
+4.2 Trim step too large
+   With the input pair in strong inversion and about 50 fF on each
+   first-stage output, one trim count moved the threshold by 2.3 mV. A narrower
+   tail, which moves the pair toward moderate inversion, and larger
+   integration capacitors give 0.63 mV at tt and 0.87 mV at ff_hot
+   (comparator_trim).
+
+4.3 Offset sigma
+   Short devices multiply the kit's threshold mismatch, and small
+   second-stage devices added their own, so a 30-seed run gave 5.6 mV. An input
+   pair of 6.2/0.3 um and second-stage devices 4 um wide give 4.06 mV in the
+   same scratch run, which is at the 4 mV budget rather than within it.
+
+4.4 Threshold moved with the time step
+   With trapezoidal integration the threshold moved by up to 2 mV between
+   steps of 0.2 ns and finer ones. Every threshold search (comparator_speed,
+   comparator_trim, channel_offset) uses Gear with steps of at most 50 ps,
+   which agrees with 10 ps steps within 0.02 mV.
+
+4.5 Noise bench aborted
+   The transient that finds the integration operating point stopped with
+   "timestep too small" while 1 GH hold inductors sat on the first-stage
+   outputs. They are 1 nH in the transient and altered to 1 GH before .noise.
+
+5 Logic and co-simulation
+=========================
+
+5.1 Library name from vlnggen
+   vlnggen names its library after the first argument ending in .v, so with
+   SystemVerilog sources alone it wrote a hidden file named .so. The Makefile
+   links the wrapper under a .v name and parses it as SystemVerilog.
+
+5.2 Output vector width
+   The bridge code that vlnggen compiles sets and reads port bits with 32-bit
+   shifts and orders ports by width, so a single output vector of 36 bits
+   would have been garbled. The wrapper has two output vectors of 12 and 24
+   bits, and the Makefile stops if Verilator orders them differently.
+
+5.3 Undriven ports after synthesis
+   Yosys reported every output port as undriven because the mapped cells were
+   unknown to its check. The Liberty file is read as a cell library first.
+
+6 Benches
+=========
+
+6.1 Whole-converter CPU time
+   adc_dc took 21.6 minutes of CPU at tt, twice its 10 minute budget, because
+   ngspice caps the step at the print step (50 ps) and the circuit holds about
+   1400 MOSFETs. A 0.5 ns print step saved only 15 % and moved two codes by
+   one LSB, so the 50 ps cap stays and the budget is not met yet.
+
+6.2 Channel offset search too slow
+   The first channel_offset simulated both whole channels (with trees and
+   interface cells) for 58 ns per decision, about 28 s each. The trees hold
+   t0 and t31 throughout that search, so the front ends are now built from the
+   switches, arrays and comparators alone with one tracking cycle, about 1 s a
+   decision.
+
+6.3 vref ringing read high
+   dac_settling read the vref ringing 15 to 25 % high with a 0.2 ns step. At
+   0.1 ns it agrees within 1 % with a 0.05 ns step.

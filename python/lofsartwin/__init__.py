@@ -1,0 +1,1 @@
+"""Measurement code and model of the lofsartwin ADC."""

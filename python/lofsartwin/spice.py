@@ -1,0 +1,87 @@
+# ------------------------------------------------------------------------------
+# spice.py                       ngspice session through libngspice
+# ------------------------------------------------------------------------------
+"""One ngspice session that keeps a circuit loaded between analyses.
+
+Searches alter sources and rerun a short transient many times. Reloading the
+circuit for each run would cost the model parse every time and draw a new
+mismatch sample, so the circuit stays loaded.
+"""
+
+import ctypes
+from ctypes import CFUNCTYPE, POINTER, Structure, c_bool, c_char_p, c_double, c_int, c_short, c_void_p
+
+
+class SpiceError(RuntimeError):
+    """ngspice reported an error or gave no result."""
+
+
+class _VectorInfo(Structure):
+    _fields_ = [("v_name", c_char_p), ("v_type", c_int), ("v_flags", c_short),
+                ("v_realdata", POINTER(c_double)), ("v_compdata", c_void_p),
+                ("v_length", c_int)]
+
+
+_PRINT = CFUNCTYPE(c_int, c_char_p, c_int, c_void_p)
+_STATUS = CFUNCTYPE(c_int, c_char_p, c_int, c_void_p)
+_EXIT = CFUNCTYPE(c_int, c_int, c_bool, c_bool, c_int, c_void_p)
+
+# Messages on stderr that are not faults
+_HARMLESS = ("warning: can't find the initialization file", "note:")
+
+
+class Session:
+    """A loaded deck, driven by commands; every error raises SpiceError."""
+
+    def __init__(self, deck, log=None, library="libngspice.so"):
+        try:
+            self._lib = ctypes.CDLL(library)
+        except OSError as error:
+            raise SpiceError(f"cannot load {library}: {error}") from error
+        self._lib.ngGet_Vec_Info.restype = POINTER(_VectorInfo)
+        self._lib.ngSpice_Command.argtypes = [c_char_p]
+        self._errors = []
+        self._log = log
+        self._exited = False
+
+        # the callbacks must outlive the session
+        self._print = _PRINT(self._on_print)
+        self._status = _STATUS(lambda text, ident, user: 0)
+        self._exit = _EXIT(self._on_exit)
+        self._lib.ngSpice_Init(self._print, self._status, self._exit, None, None, None, None)
+
+        self.command("set num_threads=1")
+        self.command(f"source {deck}")
+
+    def _on_print(self, text, ident, user):
+        line = text.decode(errors="replace")
+        if self._log:
+            self._log.write(line + "\n")
+        lowered = line.lower()
+        if lowered.startswith("stderr") and "error" in lowered \
+                and not any(word in lowered for word in _HARMLESS):
+            self._errors.append(line)
+        return 0
+
+    def _on_exit(self, status, unload, quit_, ident, user):
+        self._exited = True
+        self._errors.append(f"ngspice exited with status {status}")
+        return 0
+
+    def command(self, text):
+        """Run one command and raise if ngspice reported any error."""
+        self._errors.clear()
+        status = self._lib.ngSpice_Command(text.encode())
+        if status != 0 or self._errors or self._exited:
+            detail = "; ".join(self._errors) or f"status {status}"
+            raise SpiceError(f"'{text}' failed: {detail}")
+
+    def final_value(self, vector):
+        """Last point of a vector of the current plot."""
+        pointer = self._lib.ngGet_Vec_Info(vector.encode())
+        if not pointer:
+            raise SpiceError(f"no vector {vector} in the current plot")
+        info = pointer.contents
+        if info.v_length < 1 or not info.v_realdata:
+            raise SpiceError(f"vector {vector} is empty")
+        return info.v_realdata[info.v_length - 1]
