@@ -55,7 +55,10 @@ xdut  vinp  vinn  vref  vdd  0  clk  rst_n
 *-------------------------------------------------------------------------------
 .control
 save i(vsupply) i(vref_source) data_valid
-tran 50p 666.7n
+
+* A 0.5 ns print step lets ngspice take longer steps between edges. It moves
+* single decisions, which power averaged over two frames does not see.
+tran 0.5n 666.7n
 
 * two whole frames, t0 + 12 to t0 + 36 periods
 let period = 16.6667e-9

@@ -80,7 +80,30 @@ Every figure below comes from one run of the named bench at the named corner
 on schematic transistors (no block is drawn yet). The table is the state of
 the first cut; `signoff/pending` lists every row that is not met or not built.
 
-RESULTS_TABLE
+The results are listed below. The comparator figures are the worst over
+each corner at both ends of the temperature range, and the channel figures the
+worst of ten fixed-seed mismatch samples at tt.
+
+| Row | Limit | Figure | Run (bench, corner, netlist) |
+|---|---|---|---|
+| convert_typical | at most 4 LSB | 2 LSB | adc_dc, tt, schematic with co-simulated logic |
+| dc_codes | at most 4 LSB | 2 LSB at tt, ss_cold and ff_hot | adc_dc, each corner, schematic with co-simulated logic |
+| power | at most 0.8 mW | 0.639 mW (vdd 0.426, vref 0.213) | adc_power, tt, schematic with synthesised logic |
+| comparator_noise | at most 0.6 mV | 0.302 mV, .noise estimate | comparator_noise, ff_hot at 125 C, schematic |
+| comparator_noise_stretch | at most 0.4 mV | 0.302 mV, .noise estimate | comparator_noise, ff_hot at 125 C, schematic |
+| comparator_resolve | at most 3 ns | 2.42 ns | comparator_speed, ss_cold at 125 C, schematic |
+| trim_step | at most 1 mV | 0.87 mV | comparator_trim, ff_hot, schematic |
+| trim_range (stretch) | at least 15 mV | 6.33 mV | comparator_trim, ss_cold, schematic |
+| channel_offset | at most 1 mV | 0.217 mV | channel_offset, tt, ten samples, schematic |
+| channel_offset_untrimmed | printed | 0.61 to 15.7 mV | channel_offset, tt, ten samples, schematic |
+| switch_sfdr | at least 68 dB | 96.85 dB | switch_sfdr, ff_hot, schematic |
+| switch_stress (project) | at most 1.95 V | 2.044 V, not met | switch_sfdr, ss_cold, schematic |
+| dac_settling (project) | at most 0.25 LSB | 0.135 LSB | dac_settling, ff_hot, schematic |
+| model_sndr, model_agreement | | not built | |
+| logic_bench, logic_reset, logic_routing, logic_slack_slow, logic_slack_fast | | not built | |
+
+The first data_valid of adc_dc comes at 368 ns, with the first word of channel
+B's first complete frame (366.7 ns plus the output delay), at every corner.
 
 ## 4 Use
 
