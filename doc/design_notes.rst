@@ -123,13 +123,20 @@ them.
    1400 MOSFETs. A 0.5 ns print step saved only 15 % and moved two codes by
    one LSB, so the 50 ps cap stays and the budget is not met yet.
 
-6.2 Channel offset search too slow
+6.2 Power bench too slow
+   With the synthesised logic on transistors (353 kit cells) and the 50 ps
+   step cap, adc_power had not finished 667 ns after 25 minutes of CPU. Power
+   is an average over two frames, which single decisions do not move, so that
+   bench uses a 0.5 ns print step and took about 21 minutes in the CI run,
+   just over its 20 minute budget.
+
+6.3 Channel offset search too slow
    The first channel_offset simulated both whole channels (with trees and
    interface cells) for 58 ns per decision, about 28 s each. The trees hold
    t0 and t31 throughout that search, so the front ends are now built from the
    switches, arrays and comparators alone with one tracking cycle, about 1 s a
    decision.
 
-6.3 vref ringing read high
+6.4 vref ringing read high
    dac_settling read the vref ringing 15 to 25 % high with a 0.2 ns step. At
    0.1 ns it agrees within 1 % with a 0.05 ns step.

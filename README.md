@@ -76,9 +76,10 @@ The ports of the top cell are listed below.
 
 ## 3 Results
 
-Every figure below comes from one run of the named bench at the named corner
-on schematic transistors (no block is drawn yet). The table is the state of
-the first cut; `signoff/pending` lists every row that is not met or not built.
+Every figure below comes from the named bench at the named corner on
+schematic transistors (no block is drawn yet), in the `signoff run` of
+`.ci/run` on a clean clone. `signoff/pending` lists every row that is not met
+or not built.
 
 The results are listed below. The comparator figures are the worst over
 each corner at both ends of the temperature range, and the channel figures the
@@ -88,7 +89,7 @@ worst of ten fixed-seed mismatch samples at tt.
 |---|---|---|---|
 | convert_typical | at most 4 LSB | 2 LSB | adc_dc, tt, schematic with co-simulated logic |
 | dc_codes | at most 4 LSB | 2 LSB at tt, ss_cold and ff_hot | adc_dc, each corner, schematic with co-simulated logic |
-| power | at most 0.8 mW | 0.639 mW (vdd 0.426, vref 0.213) | adc_power, tt, schematic with synthesised logic |
+| power | at most 0.8 mW | 0.616 mW (vdd 0.437, vref 0.179) | adc_power, tt, schematic with synthesised logic |
 | comparator_noise | at most 0.6 mV | 0.302 mV, .noise estimate | comparator_noise, ff_hot at 125 C, schematic |
 | comparator_noise_stretch | at most 0.4 mV | 0.302 mV, .noise estimate | comparator_noise, ff_hot at 125 C, schematic |
 | comparator_resolve | at most 3 ns | 2.42 ns | comparator_speed, ss_cold at 125 C, schematic |
