@@ -10,12 +10,12 @@ xtbc   vss          trackb  vss          vss       sky130_fd_pr__nfet_01v8  w=2 
 
 * boot capacitor, charged to vdd while off
 xcb    boot_top     boot_bottom  sky130_fd_pr__cap_mim_m3_1  w=7   l=7                                                      $ 103 fF, a gate drive near 0.88 vdd that keeps vin plus boost within the stress limit
-xct    boot_top     gate    vdd          boot_top  sky130_fd_pr__pfet_01v8  w=1    l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58
+xct    boot_top     gate    vdd          boot_top  sky130_fd_pr__pfet_01v8  w=1    l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58  $ small, it recharges the 103 fF boot capacitor over a whole off phase
 xcbn   boot_bottom  trackb  vss          vss       sky130_fd_pr__nfet_01v8  w=1    l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58
 
 * gate drive while tracking
 xsw    gate         z       boot_top     boot_top  sky130_fd_pr__pfet_01v8  w=1    l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58   $ slow gate rise lets the top plate follow vin before the full boost
-xin    vin          gate    boot_bottom  vss       sky130_fd_pr__nfet_01v8  w=2    l=0.15  ad=0.58   as=0.58   pd=4.58   ps=4.58
+xin    vin          gate    boot_bottom  vss       sky130_fd_pr__nfet_01v8  w=2    l=0.15  ad=0.58   as=0.58   pd=4.58   ps=4.58  $ ties the boot capacitor's bottom plate to vin while tracking
 xzp    z            track   vdd          vdd       sky130_fd_pr__pfet_01v8  w=0.5  l=0.15  ad=0.145  as=0.145  pd=1.58   ps=1.58
 xzn    z            track   boot_bottom  vss       sky130_fd_pr__nfet_01v8  w=0.5  l=0.15  ad=0.145  as=0.145  pd=1.58   ps=1.58
 xzg    z            gate    boot_bottom  vss       sky130_fd_pr__nfet_01v8  w=0.5  l=0.15  ad=0.145  as=0.145  pd=1.58   ps=1.58   $ passes a high input to z, which xzn alone leaves a threshold short

@@ -7,24 +7,24 @@
 .subckt comparator inp inn clk outp outn trim4 trim3 trim2 trim1 trim0 vdd vss
 
 * clock inverter
-xmc1    clk_b     clk       vdd       vdd  sky130_fd_pr__pfet_01v8  w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
+xmc1    clk_b     clk       vdd       vdd  sky130_fd_pr__pfet_01v8  w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58  $ drives the 8 um second-stage tail with a sharp edge
 xmc2    clk_b     clk       vss       vss  sky130_fd_pr__nfet_01v8  w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
 
 * first stage, integrating on drain_p and drain_n
 xm1     drain_p   inp       tail1     vss  sky130_fd_pr__nfet_01v8  w=6.2  l=0.3  ad=1.798  as=1.798  pd=12.98 ps=12.98  $ area for 4 mV offset sigma within a 10 fF gate, 0.3 um since mismatch grows at minimum length
 xm2     drain_n   inn       tail1     vss  sky130_fd_pr__nfet_01v8  w=6.2  l=0.3  ad=1.798  as=1.798  pd=12.98 ps=12.98  $ area for 4 mV offset sigma within a 10 fF gate, 0.3 um since mismatch grows at minimum length
 xm3     tail1     clk       vss       vss  sky130_fd_pr__nfet_01v8  w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  $ narrow tail keeps the pair near moderate inversion, which keeps the trim step small
-xm4     drain_p   clk       vdd       vdd  sky130_fd_pr__pfet_01v8  w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
-xm5     drain_n   clk       vdd       vdd  sky130_fd_pr__pfet_01v8  w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
+xm4     drain_p   clk       vdd       vdd  sky130_fd_pr__pfet_01v8  w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  $ resets the first-stage output well within the low half cycle
+xm5     drain_n   clk       vdd       vdd  sky130_fd_pr__pfet_01v8  w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  $ resets the first-stage output well within the low half cycle
 xc1     drain_p   vss       sky130_fd_pr__cap_mim_m3_1 w=6.5  l=6.5  $ sets the trim step against one switch unit, and the noise
 xc2     drain_n   vss       sky130_fd_pr__cap_mim_m3_1 w=6.5  l=6.5  $ sets the trim step against one switch unit, and the noise
 cw1     drain_p   vss       2f                         $ wire estimate, dropped after layout
 cw2     drain_n   vss       2f                         $ wire estimate, dropped after layout
 
 * second stage, regenerative latch
-xm6     tail2     clk_b     vdd       vdd  sky130_fd_pr__pfet_01v8  w=8    l=0.15 ad=2.32   as=2.32   pd=16.58 ps=16.58
-xm7     latch_p   latch_n   tail2     vdd  sky130_fd_pr__pfet_01v8  w=4    l=0.15 ad=1.16   as=1.16   pd=8.58  ps=8.58
-xm8     latch_n   latch_p   tail2     vdd  sky130_fd_pr__pfet_01v8  w=4    l=0.15 ad=1.16   as=1.16   pd=8.58  ps=8.58
+xm6     tail2     clk_b     vdd       vdd  sky130_fd_pr__pfet_01v8  w=8    l=0.15 ad=2.32   as=2.32   pd=16.58 ps=16.58  $ second-stage tail, sets regeneration speed for 3 ns at ss_cold
+xm7     latch_p   latch_n   tail2     vdd  sky130_fd_pr__pfet_01v8  w=4    l=0.15 ad=1.16   as=1.16   pd=8.58  ps=8.58  $ matches the 4 um latch NMOS
+xm8     latch_n   latch_p   tail2     vdd  sky130_fd_pr__pfet_01v8  w=4    l=0.15 ad=1.16   as=1.16   pd=8.58  ps=8.58  $ matches the 4 um latch NMOS
 xm9     latch_p   latch_n   vss       vss  sky130_fd_pr__nfet_01v8  w=4    l=0.15 ad=1.16   as=1.16   pd=8.58  ps=8.58  $ wide for latch offset, which the first stage divides by about 10
 xm10    latch_n   latch_p   vss       vss  sky130_fd_pr__nfet_01v8  w=4    l=0.15 ad=1.16   as=1.16   pd=8.58  ps=8.58  $ wide for latch offset, which the first stage divides by about 10
 xm11    latch_p   drain_p   vss       vss  sky130_fd_pr__nfet_01v8  w=4    l=0.15 ad=1.16   as=1.16   pd=8.58  ps=8.58  $ wide for latch offset, which the first stage divides by about 10
