@@ -28,6 +28,8 @@ xcomparator top_p  top_n  clk_compare  decision  decision_n  trim4 trim3 trim2 t
 xload_n     decision_n  vss  vss  vdd  vdd  decision_n_unused  sky130_fd_sc_hd__inv_1  $ mirrors the logic's load on decision
 
 * interface cells from the logic
+* The _2 cells drive the array driver gates, about 0.1 pF on the MSB. The _1
+* cells drive the trees' own select inverters, about 25 fF.
 xtrack  track  vss  vss  vdd  vdd  track_buf  sky130_fd_sc_hd__buf_2  $ drives both switches
 xbn0    c5  vss  vss  vdd  vdd  bn0  sky130_fd_sc_hd__inv_2
 xbn1    c6  vss  vss  vdd  vdd  bn1  sky130_fd_sc_hd__inv_2

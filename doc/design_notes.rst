@@ -127,8 +127,8 @@ them.
    With the synthesised logic on transistors (353 kit cells) and the 50 ps
    step cap, adc_power had not finished 667 ns after 25 minutes of CPU. Power
    is an average over two frames, which single decisions do not move, so that
-   bench uses a 0.5 ns print step and took about 21 minutes in the CI run,
-   just over its 20 minute budget.
+   bench uses a 0.5 ns print step and took 17.1 minutes of CPU at tt, run on
+   its own, within its 20 minute budget.
 
 6.3 Channel offset search too slow
    The first channel_offset simulated both whole channels (with trees and
