@@ -17,6 +17,8 @@ from lofsartwin.trim import BracketError, paired_trim, thresholds
 
 PERIOD = 1 / 60e6
 STEP_BOUND = 1.5e-3          # above the largest trim step at any corner
+FINAL_BRACKET = 1e-3         # about each trimmed threshold
+FINAL_STEPS = 10
 WIDE_BRACKET = 50e-3         # beyond three sigma of an untrimmed channel
 WIDE_STEPS = 12
 NARROW_STEPS = 8
@@ -141,7 +143,7 @@ class FrontEnds:
 
     def _run(self):
         """One transient; both channels' decisions are kept for reuse."""
-        self.session.command(f"tran 50p {self.stop:.6e} 0 50p")
+        self.session.transient(50e-12, self.stop)
         decisions = {}
         for channel in "ab":
             level = self.session.final_value(f"decision_{channel}")
@@ -159,8 +161,8 @@ class FrontEnds:
             self._run()
         return self.known[(channel, vd, code)]
 
-    def decide_both(self, vds, code):
-        for channel, vd in zip("ab", vds):
+    def decide_both(self, vds, codes):
+        for channel, vd, code in zip("ab", vds, codes):
             self._set(channel, vd, code)
         decisions = self._run()
         return [decisions["a"], decisions["b"]]
@@ -178,13 +180,20 @@ def main():
     with open(os.path.join(folder, "ngspice.log"), "w") as log:
         try:
             front_ends = FrontEnds(Session(deck, log), vdd, vcm, stop)
-            untrimmed = thresholds(lambda vds: front_ends.decide_both(vds, 0),
+            untrimmed = thresholds(lambda vds: front_ends.decide_both(vds, (0, 0)),
                                    [-WIDE_BRACKET] * 2, [WIDE_BRACKET] * 2, WIDE_STEPS)
             before = dict(zip("ab", untrimmed))
             trim_a, trim_b = paired_trim(
                 lambda vd, code: front_ends.decide("a", vd, code),
                 lambda vd, code: front_ends.decide("b", vd, code),
                 STEP_BOUND, NARROW_STEPS)
+
+            # both channels again at their final codes, side by side
+            codes = (trim_a.code, trim_b.code)
+            centres = (trim_a.threshold, trim_b.threshold)
+            final = thresholds(lambda vds: front_ends.decide_both(vds, codes),
+                               [centre - FINAL_BRACKET for centre in centres],
+                               [centre + FINAL_BRACKET for centre in centres], FINAL_STEPS)
         except (SpiceError, BracketError, ValueError) as error:
             fail(str(error))
 
@@ -192,11 +201,13 @@ def main():
     print(f"offset_b_untrimmed_mv = {before['b'] * 1e3:.4f}")
     print(f"trim_code_a = {trim_a.code}")
     print(f"trim_code_b = {trim_b.code}")
-    print(f"offset_a_trimmed_mv = {trim_a.threshold * 1e3:.4f}")
-    print(f"offset_b_trimmed_mv = {trim_b.threshold * 1e3:.4f}")
+    print(f"range_end_a = {int(trim_a.at_range_end)}")
+    print(f"range_end_b = {int(trim_b.at_range_end)}")
+    print(f"offset_a_trimmed_mv = {final[0] * 1e3:.4f}")
+    print(f"offset_b_trimmed_mv = {final[1] * 1e3:.4f}")
     print(f"decisions = {front_ends.runs}")
     print(f"before_trim_mv = {abs(before['a'] - before['b']) * 1e3:.4f}")
-    print(f"after_trim_mv = {abs(trim_a.threshold - trim_b.threshold) * 1e3:.4f}")
+    print(f"after_trim_mv = {abs(final[0] - final[1]) * 1e3:.4f}")
 
 
 if __name__ == "__main__":

@@ -4,7 +4,7 @@
 
 import pytest
 
-from lofsartwin.trim import BracketError, nearest_code, paired_trim, threshold
+from lofsartwin.trim import BracketError, nearest_code, paired_trim, threshold, thresholds
 
 STEP = 0.7e-3
 
@@ -63,7 +63,45 @@ def test_paired_trim_uses_both_ranges(offset_a, offset_b):
     assert abs(trim_a.threshold - trim_b.threshold) <= STEP / 2 + 1e-5
 
 
+# A at 0 and B at +13 mV: B stops at -15 (2.50 mV), A moves to +4 (2.80 mV).
+# The mirrored and swapped cases follow from it by symmetry.
+@pytest.mark.parametrize("offset_a, offset_b, code_a, threshold_a, code_b, threshold_b", [
+    (0.0,    13e-3,  4,  2.80e-3, -15,  2.50e-3),
+    (0.0,   -13e-3, -4, -2.80e-3,  15, -2.50e-3),
+    (13e-3,  0.0,  -15,  2.50e-3,   4,  2.80e-3),
+    (-13e-3, 0.0,   15, -2.50e-3,  -4, -2.80e-3),
+])
+def test_paired_trim_codes_of_each_channel(offset_a, offset_b, code_a, threshold_a, code_b, threshold_b):
+    trim_a, trim_b = paired_trim(channel(offset_a), channel(offset_b), 1.5e-3, 10)
+    assert (trim_a.code, trim_b.code) == (code_a, code_b)
+    assert trim_a.threshold == pytest.approx(threshold_a, abs=1e-5)
+    assert trim_b.threshold == pytest.approx(threshold_b, abs=1e-5)
+
+
 def test_paired_trim_unequal_steps():
     trim_a, trim_b = paired_trim(channel(2.1e-3, 0.9e-3), channel(-6.4e-3, 0.6e-3), 1.5e-3, 10)
     assert abs(trim_a.threshold) <= 0.9e-3 / 2 + 1e-5
     assert abs(trim_a.threshold - trim_b.threshold) <= 0.6e-3 / 2 + 1e-5
+
+
+# two channels in lockstep
+
+def both(offset_a, offset_b):
+    return lambda vds: [1 if vds[0] > offset_a else 0, 1 if vds[1] > offset_b else 0]
+
+
+@pytest.mark.parametrize("offset_a, offset_b", [(3.1e-3, -7.4e-3), (-7.4e-3, 3.1e-3)])
+def test_two_channel_thresholds_in_both_orders(offset_a, offset_b):
+    found = thresholds(both(offset_a, offset_b), [-20e-3] * 2, [20e-3] * 2, 14)
+    assert found[0] == pytest.approx(offset_a, abs=40e-3 / 2**14)
+    assert found[1] == pytest.approx(offset_b, abs=40e-3 / 2**14)
+
+
+def test_short_decision_list_fails():
+    with pytest.raises(ValueError, match="1 decisions for 2 channels"):
+        thresholds(lambda vds: [1 if vds[0] > 0 else 0], [-20e-3] * 2, [20e-3] * 2, 14)
+
+
+def test_decision_that_is_not_binary_fails():
+    with pytest.raises(ValueError, match="not all 0 or 1"):
+        thresholds(lambda vds: [2 if vd > 0 else 0 for vd in vds], [-20e-3] * 2, [20e-3] * 2, 14)

@@ -29,6 +29,10 @@ _EXIT = CFUNCTYPE(c_int, c_int, c_bool, c_bool, c_int, c_void_p)
 # Messages on stderr that are not faults
 _HARMLESS = ("warning: can't find the initialization file", "note:")
 
+# An analysis that gives up mid-run reports on stderr without the word error,
+# for example "doAnalyses: TRAN:  Timestep too small; time = 1.05e-09".
+_ABORTED = ("timestep too small", "aborted")
+
 
 class Session:
     """A loaded deck, driven by commands; every error raises SpiceError."""
@@ -58,8 +62,11 @@ class Session:
         if self._log:
             self._log.write(line + "\n")
         lowered = line.lower()
-        if lowered.startswith("stderr") and "error" in lowered \
-                and not any(word in lowered for word in _HARMLESS):
+        if not lowered.startswith("stderr"):
+            return 0
+        if any(word in lowered for word in _ABORTED):
+            self._errors.append(line)
+        elif "error" in lowered and not any(word in lowered for word in _HARMLESS):
             self._errors.append(line)
         return 0
 
@@ -75,6 +82,13 @@ class Session:
         if status != 0 or self._errors or self._exited:
             detail = "; ".join(self._errors) or f"status {status}"
             raise SpiceError(f"'{text}' failed: {detail}")
+
+    def transient(self, step, stop):
+        """Run tran to stop and raise unless its last point reaches stop."""
+        self.command(f"tran {step:.6e} {stop:.6e} 0 {step:.6e}")
+        reached = self.final_value("time")
+        if reached < stop * (1 - 1e-6):
+            raise SpiceError(f"the transient stopped at {reached:.4e} s of {stop:.4e} s")
 
     def final_value(self, vector):
         """Last point of a vector of the current plot."""

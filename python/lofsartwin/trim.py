@@ -32,14 +32,22 @@ def thresholds(decide_all, lows, highs, steps):
         raise ValueError(f"empty bracket among {lows} to {highs}")
     if steps < 1:
         raise ValueError("a bisection needs at least one step")
-    at_low, at_high = decide_all(lows), decide_all(highs)
+    def decisions_at(vds):
+        decisions = list(decide_all(vds))
+        if len(decisions) != len(vds):
+            raise ValueError(f"{len(decisions)} decisions for {len(vds)} channels")
+        if any(decision not in (0, 1) for decision in decisions):
+            raise ValueError(f"decisions {decisions} are not all 0 or 1")
+        return decisions
+
+    at_low, at_high = decisions_at(lows), decisions_at(highs)
     for low, high, low_decision, high_decision in zip(lows, highs, at_low, at_high):
         if low_decision != 0 or high_decision != 1:
             raise BracketError(f"the ends of [{low * 1e3:.3f}, {high * 1e3:.3f}] mV decide alike "
                                "or the decision is reversed")
     for _ in range(steps):
         middles = [0.5 * (low + high) for low, high in zip(lows, highs)]
-        for index, decision in enumerate(decide_all(middles)):
+        for index, decision in enumerate(decisions_at(middles)):
             if decision:
                 highs[index] = middles[index]
             else:
