@@ -10,7 +10,7 @@ PYTHON ?= python3
 
 export TMPDIR := /tmp
 
-.PHONY: all cosim synth python test dc clean
+.PHONY: all cosim synth python test dc channel-offset-cold clean
 
 all: cosim synth python
 
@@ -65,6 +65,10 @@ test: all
 dc: all
 	signoff sim signoff/lofsartwin.toml adc_dc --corner tt
 	@grep '^level' $(BUILD)/signoff/lofsartwin.sim.adc_dc/spec/adc_dc/tt/run.log
+
+# channel offset at ss_cold, the ten seeds of the channel_offset row
+channel-offset-cold: all
+	signoff sim signoff/lofsartwin.toml channel_offset --corner ss_cold
 
 clean:
 	rm -rf $(BUILD)

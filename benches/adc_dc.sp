@@ -82,6 +82,11 @@ bword  word  0  v = 512*u(v(data9)-{vdd/2}) + 256*u(v(data8)-{vdd/2}) + 128*u(v(
 *-------------------------------------------------------------------------------
 * Control
 *-------------------------------------------------------------------------------
+* KLU and the default trtol for the co-simulated logic, which ngspice would
+* otherwise cut to 1, give the same sixteen codes in about two thirds of the CPU
+* time at tt.
+.option klu xtrtol=7
+
 .control
 save word data_valid data_channel vinp vinn xdut.xchannel_a.top_p xdut.xchannel_a.top_n
 + xdut.xchannel_b.top_p xdut.xchannel_b.top_n
