@@ -66,20 +66,23 @@ xloadn   outn      vss vss vdd vdd  outn_buf  sky130_fd_sc_hd__buf_1
 * Control
 *-------------------------------------------------------------------------------
 * Every code gets the same bisection on inp - inn. Both ends of its bracket are
-* decided first, and the search stops with an error if they agree or are
-* inverted. Code -15 searches +-20.48 mV in thirteen decisions. Each later code,
-* in signed order, searches +-1.28 mV about the offset of the code before it,
-* which holds any step the trim_step row can pass, in nine decisions. Either
-* way the bracket ends 0.02 mV wide. One decision is one clock cycle from the
+* decided first, and the search stops with an error if they are inverted. Code
+* -15 searches +-20.48 mV in thirteen decisions. Each later code, in signed
+* order, first searches +-0.16 mV about its prediction (the code before it plus
+* that code's own step, or no step from -0 to +0) in six decisions. If both
+* ends decide alike the prediction was off, and the code is searched again over
+* +-1.28 mV about the code before it in nine decisions, which holds any step
+* the trim_step row can pass. Ends that still decide alike stop the search.
+* Every bracket ends 0.02 mV wide. One decision is one clock cycle from the
 * reset operating point.
 .control
 let supply = @vsupply[dc]
 let common = @vinn[dc]
 let offset = vector(32) * 0
 let index  = 0
-let centre = 0
-let half_width = 20.48e-3
-let decisions = 13
+let previous = 0
+let last_step = 0
+let wide_misses = 0
 
 repeat 32
   let positive = index ge 16
@@ -95,58 +98,105 @@ repeat 32
   alter vtrim1 dc = level1
   alter vtrim0 dc = level0
 
-  let low  = centre - half_width
-  let high = centre + half_width
-  let low_decision = 0
-  let trial = 0
-  while trial lt decisions
-    if trial eq 0
-      let probe = low
-    else
-      if trial eq 1
-        let probe = high
+  if index eq 0
+    let centre = 0
+    let half_width = 20.48e-3
+    let decisions = 13
+  else
+    let centre = previous + last_step * (index ne 16)
+    let half_width = 0.16e-3
+    let decisions = 6
+  end
+
+  let attempt = 0
+  let searching = 1
+  while searching
+    let low  = centre - half_width
+    let high = centre + half_width
+    let low_decision = 0
+    let alike = 0
+    let trial = 0
+    while trial lt decisions
+      if trial eq 0
+        let probe = low
       else
-        let probe = (low + high) / 2
+        if trial eq 1
+          let probe = high
+        else
+          let probe = (low + high) / 2
+        end
       end
+      let level_p = common + probe / 2
+      let level_n = common - probe / 2
+      alter vinp dc = level_p
+      alter vinn dc = level_n
+      tran 50p 3.2n 0 50p
+      let final = length(time) - 1
+      let reached = time[final]
+      if reached lt 3.2e-9 * 0.999
+        echo "error: the transient stopped at $&reached s at trim code positive $&positive magnitude $&magnitude"
+        quit 1
+      end
+      let margin = v(outp)[final] - v(outn)[final]
+      set margin_text = "$&margin"
+      destroy all
+      let decision = $margin_text gt 0
+      if trial eq 0
+        let low_decision = decision
+      else
+        if trial eq 1
+          if decision eq low_decision
+            let alike = 1
+            let trial = decisions
+          else
+            if decision eq 0
+              echo "error: bracket ends decide the wrong way at trim code positive $&positive magnitude $&magnitude"
+              quit 1
+            end
+          end
+        else
+          if decision
+            let high = probe
+          else
+            let low = probe
+          end
+        end
+      end
+      let trial = trial + 1
     end
-    let level_p = common + probe / 2
-    let level_n = common - probe / 2
-    alter vinp dc = level_p
-    alter vinn dc = level_n
-    tran 50p 3.2n 0 50p
-    let final = length(time) - 1
-    let margin = v(outp)[final] - v(outn)[final]
-    set margin_text = "$&margin"
-    destroy all
-    let decision = $margin_text gt 0
-    if trial eq 0
-      let low_decision = decision
-    else
-      if trial eq 1
-        if decision eq low_decision
+
+    if alike
+      if attempt eq 0
+        if index gt 0
+          let attempt = 1
+          let centre = previous
+          let half_width = 1.28e-3
+          let decisions = 9
+          let wide_misses = wide_misses + 1
+        else
           echo "error: bracket ends decide alike at trim code positive $&positive magnitude $&magnitude"
           quit 1
         end
-        if decision eq 0
-          echo "error: bracket ends decide the wrong way at trim code positive $&positive magnitude $&magnitude"
-          quit 1
-        end
       else
-        if decision
-          let high = probe
-        else
-          let low = probe
-        end
+        echo "error: bracket ends decide alike at trim code positive $&positive magnitude $&magnitude"
+        quit 1
       end
+    else
+      let searching = 0
     end
-    let trial = trial + 1
   end
+
   let offset[index] = 1000 * (low + high) / 2
-  let centre = (low + high) / 2
-  let half_width = 1.28e-3
-  let decisions = 9
+  let found = (low + high) / 2
+  if index gt 0
+    if index ne 16
+      let last_step = found - previous
+    end
+  end
+  let previous = found
   let index = index + 1
 end
+echo "predictions missed: $&wide_misses"
 
 * offset[0..15] holds codes -15..-0, offset[16..31] holds +0..+15
 let largest = 0
