@@ -18,8 +18,6 @@ xm4     drain_p   clk       vdd       vdd  sky130_fd_pr__pfet_01v8  w=1    l=0.1
 xm5     drain_n   clk       vdd       vdd  sky130_fd_pr__pfet_01v8  w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  $ resets the first-stage output well within the low half cycle
 xc1     drain_p   vss       sky130_fd_pr__cap_mim_m3_1 w=6.5  l=6.5  $ sets the trim step against one switch unit, and the noise
 xc2     drain_n   vss       sky130_fd_pr__cap_mim_m3_1 w=6.5  l=6.5  $ sets the trim step against one switch unit, and the noise
-cw1     drain_p   vss       2f                         $ wire estimate, dropped after layout
-cw2     drain_n   vss       2f                         $ wire estimate, dropped after layout
 
 * second stage, regenerative latch
 xm6     tail2     clk_b     vdd       vdd  sky130_fd_pr__pfet_01v8  w=8    l=0.15 ad=2.32   as=2.32   pd=16.58 ps=16.58  $ second-stage tail, sets regeneration speed for 3 ns at ss_cold
@@ -29,8 +27,6 @@ xm9     latch_p   latch_n   vss       vss  sky130_fd_pr__nfet_01v8  w=4    l=0.1
 xm10    latch_n   latch_p   vss       vss  sky130_fd_pr__nfet_01v8  w=4    l=0.15 ad=1.16   as=1.16   pd=8.58  ps=8.58  $ wide for latch offset, which the first stage divides by about 10
 xm11    latch_p   drain_p   vss       vss  sky130_fd_pr__nfet_01v8  w=4    l=0.15 ad=1.16   as=1.16   pd=8.58  ps=8.58  $ wide for latch offset, which the first stage divides by about 10
 xm12    latch_n   drain_n   vss       vss  sky130_fd_pr__nfet_01v8  w=4    l=0.15 ad=1.16   as=1.16   pd=8.58  ps=8.58  $ wide for latch offset, which the first stage divides by about 10
-cw3     latch_p   vss       1f                         $ wire estimate, dropped after layout
-cw4     latch_n   vss       1f                         $ wire estimate, dropped after layout
 
 * latch buffers
 * The set-reset latch sits behind inverters so that its state does not load
