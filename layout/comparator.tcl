@@ -235,7 +235,7 @@ row latch_pmos p up [list \
 #-------------------------------------------------------------------------------
 set ports   {inp inn clk outp outn trim4 trim3 trim2 trim1 trim0 vdd vss}
 set right   {drain_n latch_n reset_b outn clk_b sign_b gate_n0 gate_n1 gate_n2 gate_n3}
-set both    {vdd vss}
+set spine_pairs {drain_p drain_n vss vss latch_p latch_n vdd vdd set_b reset_b}
 set pairs   {drain_p drain_n latch_p latch_n set_b reset_b}
 
 #-------------------------------------------------------------------------------
@@ -346,15 +346,16 @@ for {set c 0} {$c <= $row_count} {incr c} {
     }
 }
 
-# spines
+# spines, mirrored pairs innermost in a fixed order, then the rest
 set left_spines {}
 set right_spines {}
+foreach {left right} $spine_pairs {
+    lappend left_spines $left
+    lappend right_spines $right
+}
 dict for {net count} $net_groups {
-    if {$count < 2 && $net ni {drain_p drain_n vss}} { continue }
-    if {$net in $both} {
-        lappend left_spines $net
-        lappend right_spines $net
-    } elseif {$net in $right} {
+    if {$count < 2 || $net in $left_spines || $net in $right_spines} { continue }
+    if {$net in $right} {
         lappend right_spines $net
     } else {
         lappend left_spines $net
@@ -405,39 +406,69 @@ for {set c 0} {$c <= $row_count} {incr c} {
     }
 }
 
-# tracks, packed within each group, the lower group first
+# tracks: in a group that holds a balanced pair, each pair gets two adjacent
+# lanes between vss shields over the whole width; the rest are packed
+proc pack {lanes net x1 x2} {
+    upvar $lanes group_lanes
+    global metal_space
+    set x1 [expr {$x1 - 40 - $metal_space}]
+    set x2 [expr {$x2 + 40 + $metal_space}]
+    set i 0
+    foreach lane $group_lanes {
+        set free 1
+        foreach span $lane {
+            if {!($x2 < [lindex $span 0] || $x1 > [lindex $span 1])} { set free 0 }
+        }
+        if {$free} {
+            lset group_lanes $i [concat $lane [list [list $x1 $x2]]]
+            return $i
+        }
+        incr i
+    }
+    lappend group_lanes [list [list $x1 $x2]]
+    return $i
+}
+set shield_x1 [dict get $spine_x vss,left]
+set shield_x2 [dict get $spine_x vss,right]
 for {set c 0} {$c <= $row_count} {incr c} {
     set lanes 0
     foreach group {below above} {
+        set spans $channel_spans($c,$group)
         set group_lanes {}
         set track_lane [dict create]
-        foreach net [lsort [dict keys $channel_spans($c,$group)]] {
-            lassign [dict get $channel_spans($c,$group) $net] x1 x2
-            set x1 [expr {$x1 - 40 - $metal_space}]
-            set x2 [expr {$x2 + 40 + $metal_space}]
-            set placed -1
-            set i 0
-            foreach lane $group_lanes {
-                set free 1
-                foreach span $lane {
-                    if {!($x2 < [lindex $span 0] || $x1 > [lindex $span 1])} { set free 0 }
-                }
-                if {$free} { set placed $i; break }
-                incr i
-            }
-            if {$placed < 0} {
-                lappend group_lanes [list [list $x1 $x2]]
-                set placed [expr {[llength $group_lanes] - 1}]
-            } else {
-                lset group_lanes $placed [concat [lindex $group_lanes $placed] [list [list $x1 $x2]]]
-            }
-            dict set track_lane $net [expr {$lanes + $placed}]
+        set balanced {}
+        foreach {a b} $pairs {
+            if {[dict exists $spans $a] || [dict exists $spans $b]} { lappend balanced $a $b }
         }
+        if {[llength $balanced]} {
+            dict set spans vss [list $shield_x1 $shield_x2]
+            lappend group_lanes {{-1000000 1000000}}
+            dict set track_lane vss 0
+            set shield 0
+            foreach {a b} $balanced {
+                foreach net [list $a $b] {
+                    lappend group_lanes {{-1000000 1000000}}
+                    if {[dict exists $spans $net]} {
+                        dict set track_lane $net [expr {[llength $group_lanes] - 1}]
+                    }
+                }
+                incr shield
+                lappend group_lanes {{-1000000 1000000}}
+                dict set spans vss#$shield [list $shield_x1 $shield_x2]
+                dict set track_lane vss#$shield [expr {[llength $group_lanes] - 1}]
+            }
+        }
+        foreach net [lsort [dict keys $spans]] {
+            if {[dict exists $track_lane $net]} { continue }
+            lassign [dict get $spans $net] x1 x2
+            dict set track_lane $net [pack group_lanes $net $x1 $x2]
+        }
+        dict for {net lane} $track_lane { dict set track_lane $net [expr {$lane + $lanes}] }
+        set channel_spans($c,$group) $spans
         set channel_track($c,$group) $track_lane
         incr lanes [llength $group_lanes]
     }
     set channel_lanes($c) $lanes
-    puts "channel $c lanes $lanes"
 }
 
 # heights
@@ -537,6 +568,7 @@ foreach key [array names channel_spans] {
         lassign $span x1 x2
         set yt [track_y $c $group $net]
         paint_rect metal2 [expr {$x1 - 38}] [expr {$yt - $track_half}] [expr {$x2 + 38}] [expr {$yt + $track_half}]
+        set net [lindex [split $net #] 0]
         foreach side {left right} {
             if {![dict exists $spine_x $net,$side]} { continue }
             set xs [dict get $spine_x $net,$side]

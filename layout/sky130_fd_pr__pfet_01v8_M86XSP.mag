@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797807313
+timestamp 1797807519
 << checkpaint >>
 rect -1471 -1528 1471 1528
 << nwell >>
