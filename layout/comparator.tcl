@@ -235,7 +235,7 @@ row latch_pmos p up [list \
 #-------------------------------------------------------------------------------
 set ports   {inp inn clk outp outn trim4 trim3 trim2 trim1 trim0 vdd vss}
 set right   {drain_n latch_n reset_b outn clk_b sign_b gate_n0 gate_n1 gate_n2 gate_n3}
-set spine_pairs {drain_p drain_n vss vss latch_p latch_n vdd vdd set_b reset_b}
+set supplies {vss vdd}
 set pairs   {drain_p drain_n latch_p latch_n set_b reset_b}
 
 #-------------------------------------------------------------------------------
@@ -346,34 +346,79 @@ for {set c 0} {$c <= $row_count} {incr c} {
     }
 }
 
-# spines, mirrored pairs innermost in a fixed order, then the rest
-set left_spines {}
-set right_spines {}
-foreach {left right} $spine_pairs {
-    lappend left_spines $left
-    lappend right_spines $right
-}
-dict for {net count} $net_groups {
-    if {$count < 2 || $net in $left_spines || $net in $right_spines} { continue }
-    if {$net in $right} {
-        lappend right_spines $net
-    } else {
-        lappend left_spines $net
-    }
-}
+# supply spines at both sides
 set spine_x [dict create]
 set k 0
-foreach net $left_spines {
-    dict set spine_x $net,left [expr {-$half_width - $spine_gap - $k * $spine_pitch}]
-    incr k
-}
-set left_edge [expr {-$half_width - $spine_gap - ($k - 1) * $spine_pitch - $spine_half}]
-set k 0
-foreach net $right_spines {
+foreach net $supplies {
+    dict set spine_x $net,left  [expr {-$half_width - $spine_gap - $k * $spine_pitch}]
     dict set spine_x $net,right [expr {$half_width + $spine_gap + $k * $spine_pitch}]
     incr k
 }
-set right_edge [expr {$half_width + $spine_gap + ($k - 1) * $spine_pitch + $spine_half}]
+set left_edge  [expr {-$half_width - $spine_gap - ($k - 1) * $spine_pitch - $spine_half}]
+set right_edge [expr {-$left_edge}]
+
+# risers: a metal3 riser near its stubs for every other net that reaches more
+# than one group, mirrored for the p and n nets
+set reach [dict create]
+set stub_x [dict create]
+for {set c 0} {$c <= $row_count} {incr c} {
+    foreach group {below above} {
+        dict for {net list} $channel_xs($c,$group) {
+            dict lappend reach $net $c
+            foreach x $list { dict lappend stub_x $net $x }
+        }
+    }
+}
+proc mirror_net {net} {
+    if {[regsub {_p(\d*)$} $net {_n\1} other]} { return $other }
+    if {[regsub {_n(\d*)$} $net {_p\1} other]} { return $other }
+    return [dict get {set_b reset_b reset_b set_b outp outn outn outp inp inn inn inp} $net]
+}
+proc riser_free {x channels} {
+    global risers spine_pitch
+    foreach r $risers {
+        lassign $r other_x low high
+        if {abs($x - $other_x) < $spine_pitch &&
+            [lindex $channels 0] <= $high && $low <= [lindex $channels end]} { return 0 }
+    }
+    return 1
+}
+set risers {}
+set riser_nets {}
+dict for {net count} $net_groups {
+    if {($count > 1 || $net in {drain_p drain_n}) && $net ni $supplies} { lappend riser_nets $net }
+}
+foreach net [lsort $riser_nets] {
+    if {[dict exists $spine_x $net,riser]} { continue }
+    set channels [lsort -integer [dict get $reach $net]]
+    set xs [lsort -integer [dict get $stub_x $net]]
+    set want [lindex $xs [expr {[llength $xs] / 2}]]
+    set other ""
+    catch { set other [mirror_net $net] }
+    if {$other ne "" && $other in $riser_nets} {
+        if {$net in $right} {
+            set swap $net
+            set net $other
+            set other $swap
+        }
+        set channels [lsort -integer [concat $channels [dict get $reach $other]]]
+        if {$want > 0} { set want [expr {-$want}] }
+        if {$want > -$spine_pitch} { set want [expr {-$spine_pitch}] }
+        set x $want
+        while {![riser_free $x $channels] || ![riser_free [expr {-$x}] $channels]} { incr x -20 }
+        dict set spine_x $net,riser $x
+        dict set spine_x $other,riser [expr {-$x}]
+        lappend risers [list $x [lindex $channels 0] [lindex $channels end]]
+        lappend risers [list [expr {-$x}] [lindex $channels 0] [lindex $channels end]]
+    } else {
+        for {set step 0} {1} {incr step 20} {
+            if {[riser_free [expr {$want + $step}] $channels]} { set x [expr {$want + $step}]; break }
+            if {[riser_free [expr {$want - $step}] $channels]} { set x [expr {$want - $step}]; break }
+        }
+        dict set spine_x $net,riser $x
+        lappend risers [list $x [lindex $channels 0] [lindex $channels end]]
+    }
+}
 
 # track spans, with the spine ends and balanced pairs
 proc partner {net} {
@@ -386,7 +431,7 @@ for {set c 0} {$c <= $row_count} {incr c} {
     foreach group {below above} {
         set spans [dict create]
         dict for {net list} $channel_xs($c,$group) {
-            foreach side {left right} {
+            foreach side {left right riser} {
                 if {[dict exists $spine_x $net,$side]} { lappend list [dict get $spine_x $net,$side] }
             }
             set list [lsort -integer $list]
@@ -569,7 +614,7 @@ foreach key [array names channel_spans] {
         set yt [track_y $c $group $net]
         paint_rect metal2 [expr {$x1 - 38}] [expr {$yt - $track_half}] [expr {$x2 + 38}] [expr {$yt + $track_half}]
         set net [lindex [split $net #] 0]
-        foreach side {left right} {
+        foreach side {left right riser} {
             if {![dict exists $spine_x $net,$side]} { continue }
             set xs [dict get $spine_x $net,$side]
             paint_rect via2   [expr {$xs - 28}] [expr {$yt - 28}] [expr {$xs + 28}] [expr {$yt + 28}]
@@ -624,8 +669,9 @@ set bottom_y1 1000000
 foreach r [dict get $cap_rects metal3] { set bottom_y1 [expr {min($bottom_y1, [lindex $r 1])}] }
 
 foreach {net side flip} {drain_p left -1 drain_n right 1} {
-    lassign [dict get $spine_span $net,$side] y1 y2
-    set cy [expr {($y1 + $y2) / 2}]
+    lassign [dict get $spine_span drain_p,riser] y1 y2
+    lassign [dict get $spine_span drain_n,riser] y3 y4
+    set cy [expr {(min($y1, $y3) + max($y2, $y4)) / 2}]
     if {$side eq "left"} {
         set edge [expr {$left_edge - 40}]
         set cx [expr {$edge - $capm_space + $capm_x1}]
@@ -640,7 +686,7 @@ foreach {net side flip} {drain_p left -1 drain_n right 1} {
     identify [expr {$net eq "drain_p" ? "xc1" : "xc2"}]
 
     # top plate to its spine
-    set xs [dict get $spine_x $net,$side]
+    set xs [dict get $spine_x $net,riser]
     set plate [expr {$cx + $flip * ($capm_x1 + 60)}]
     paint_rect via3   [expr {$xs - 32}] [expr {$cy - 32}] [expr {$xs + 32}] [expr {$cy + 32}]
     paint_rect metal3 [expr {$xs - 42}] [expr {$cy - 32}] [expr {$xs + 42}] [expr {$cy + 32}]
