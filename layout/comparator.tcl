@@ -1,11 +1,9 @@
 #-------------------------------------------------------------------------------
 # comparator.tcl                       Magic layout of the comparator
 #-------------------------------------------------------------------------------
-# Coordinates are in Magic's internal units of 5 nm. Devices sit in rows with
-# their guard rings shared. Every terminal leaves its device on a metal1 stub
-# into the channel above or below the row, where each net has a metal2 track.
-# Nets that reach more than one channel, and the capacitor nets, go up metal3
-# spines beside the rows, p-side nets on the left and n-side nets on the right.
+# Coordinates are in Magic's internal units of 5 nm. Every terminal leaves its
+# device on a metal1 stub into the channel above or below its row, where each
+# net has a metal2 track. Tracks in different channels are joined by metal3.
 
 set here [file dirname [file normalize [info script]]]
 cd $here
@@ -234,7 +232,7 @@ row latch_pmos p up [list \
 # Nets
 #-------------------------------------------------------------------------------
 set ports   {inp inn clk outp outn trim4 trim3 trim2 trim1 trim0 vdd vss}
-set right   {drain_n latch_n reset_b outn clk_b sign_b gate_n0 gate_n1 gate_n2 gate_n3}
+set right   {drain_n latch_n reset_b outn gate_n0 gate_n1 gate_n2 gate_n3}
 set supplies {vss vdd}
 set pairs   {drain_p drain_n latch_p latch_n set_b reset_b}
 
