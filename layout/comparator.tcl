@@ -1,9 +1,13 @@
 #-------------------------------------------------------------------------------
 # comparator.tcl                       Magic layout of the comparator
 #-------------------------------------------------------------------------------
-# Coordinates are in Magic's internal units of 5 nm. Every terminal leaves its
-# device on a metal1 stub into the channel above or below its row, where each
-# net has a metal2 track. Tracks in different channels are joined by metal3.
+# Coordinates are in Magic's internal units of 5 nm. The cell is mirrored about
+# x = 0, with the p side on the left. Each device row has a wiring channel
+# below and above it. Terminals leave their devices on metal1 stubs and land on
+# metal2 lanes that are listed here by hand, channel by channel. Lanes reach
+# only as far as their own stubs, and nets that change channel do so on short
+# metal3 risers beside their stubs. A source on the body net is tied to its
+# guard ring, and each run of abutting rings has one stub.
 
 set here [file dirname [file normalize [info script]]]
 cd $here
@@ -20,22 +24,21 @@ proc paint_rect {layer x1 y1 x2 y2} {
 # Rules used by the wiring, internal units
 #-------------------------------------------------------------------------------
 set stub_half    17    ;# metal1 stub 0.17 um
-set track_half   26    ;# metal2 track 0.26 um
-set track_pitch  110
-set track_margin 100
-set spine_half   34    ;# metal3 spine 0.34 um
-set spine_pitch  160
-set spine_gap    200   ;# rows to first spine
+set lane_half    26    ;# metal2 lane 0.26 um
+set lane_pitch   110
+set lane_margin  100
+set riser_half   34    ;# metal3 0.34 um
+set riser_space  160
 set metal_space  28
-set capm_space   290   ;# capm.11, 1.34 um and a margin
 set ring_gap     94    ;# rings of unequal height are not shared, their contacts would not line up
+set well_gap     150   ;# n-well of a PMOS to the pwell and tap of an NMOS
 
 #-------------------------------------------------------------------------------
 # Device cells from the kit's generators
 #-------------------------------------------------------------------------------
-# Gates leave on the side named by the row, sources and drains on the other.
-# Only the left side of each guard ring carries metal1, so stubs cross the ring
-# on locali.
+# Gates leave on the side named by dir, sources and drains on the other. The
+# left and right sides of each guard ring carry metal1, the others none, so
+# stubs cross the ring on locali.
 
 proc read_rects {file} {
     set rects [dict create]
@@ -54,14 +57,14 @@ proc read_rects {file} {
     return $rects
 }
 
-proc mos {type w l nf gates} {
+proc mos {type w l nf dir} {
     global device
-    set key "$type $w $l $nf $gates"
+    set key "$type $w $l $nf $dir"
     if {[info exists device($key)]} { return $device($key) }
-    set top [expr {$gates eq "up"}]
+    set top [expr {$dir eq "up"}]
     set cell [magic::gencell_makecell sky130::sky130_fd_pr__${type}fet_01v8 \
         w $w l $l nf $nf guard 1 topc $top botc [expr {!$top}] \
-        viagb 0 viagt 0 viagr 0 viagl 100 viasrc 100 viadrn 100 viagate 100]
+        viagb 0 viagt 0 viagr 100 viagl 100 viasrc 100 viadrn 100 viagate 100]
     load $cell
     save $cell
     set rects [read_rects $cell.mag]
@@ -70,468 +73,441 @@ proc mos {type w l nf gates} {
     foreach r [dict get $rects $tap] { lappend ys [lindex $r 1] [lindex $r 3] }
     set ys [lsort -integer $ys]
     set fixed [lindex [dict get $rects fixed] 0]
-    set ring_contacts [lsort -integer -index 0 [dict get $rects ${tap}cont]]
-    set ring [lindex $ring_contacts 0]
-    dict set info cell    $cell
-    dict set info pitch   [expr {[lindex $fixed 2] - [lindex $fixed 0]}]
-    dict set info bottom  [lindex $ys 0]
-    dict set info top     [lindex $ys end]
-    dict set info stripes [lsort -integer -index 0 [dict get $rects ${type}diffc]]
-    dict set info gates   [dict get $rects polycont]
+    set contacts [dict get $rects ${tap}cont]
+    set ring [lindex [lsort -integer -index 0 $contacts] 0]
+    set gx {}
+    set gy {}
     foreach g [dict get $rects polycont] {
-        if {([lindex $g 1] > 0) != $top} { error "$cell has a gate contact on its diffusion side" }
+        lassign $g x1 y1 x2 y2
+        if {($y1 > 0) != $top} { error "$cell has a gate contact on its diffusion side" }
+        lappend gx [expr {$x1 - 12}] [expr {$x2 + 12}]
+        lappend gy [expr {$y1 - 6}] [expr {$y2 + 6}]
     }
-    dict set info ring_x  [expr {([lindex $ring 0] + [lindex $ring 2]) / 2}]
+    set gx [lsort -integer $gx]
+    set gy [lsort -integer $gy]
+    dict set info cell     $cell
+    dict set info type     $type
+    dict set info pitch    [expr {[lindex $fixed 2] - [lindex $fixed 0]}]
+    dict set info bottom   [lindex $ys 0]
+    dict set info height   [expr {[lindex $ys end] - [lindex $ys 0]}]
+    dict set info stripes  [lsort -integer -index 0 [dict get $rects ${type}diffc]]
+    dict set info gate_bar [list [lindex $gx 0] [lindex $gy 0] [lindex $gx end] [lindex $gy end]]
+    dict set info ring_x   [expr {([lindex $ring 0] + [lindex $ring 2]) / 2}]
+    dict set info ring_in  [lindex $ring 2]
     set device($key) $info
     return $info
 }
 
 #-------------------------------------------------------------------------------
-# Rows
+# Mirror
 #-------------------------------------------------------------------------------
-# A device is {instance w l nf drain gate source}; w is per finger. Sources
-# take the even contact stripes from the left, drains the odd ones. A net used
-# by one terminal only is a trim unit's far node and gets no stub.
+# The n side is the p side with its nets exchanged. The trim sign reaches the
+# p gates as trim4 and the n gates as sign_b.
+proc mirror_net {net} {
+    set swap {inp inn inn inp outp outn outn outp set_b reset_b reset_b set_b trim4 sign_b sign_b trim4}
+    if {[dict exists $swap $net]} { return [dict get $swap $net] }
+    if {[regsub {_p(\d*(_\d+)?)$} $net {_n\1} other]} { return $other }
+    if {[regsub {_n(\d*(_\d+)?)$} $net {_p\1} other]} { return $other }
+    return $net
+}
 
+#-------------------------------------------------------------------------------
+# Rows, from the bottom
+#-------------------------------------------------------------------------------
+# A row lists its p-side devices from the outer end inwards, then the devices
+# on the axis. A device is {name mirror type w l nf dir drain gate source},
+# w per finger, dir the side its gate leaves on. Sources take the even contact
+# stripes from the left, drains the odd ones. ring is the side the guard-ring
+# stubs leave on.
 set rows {}
-proc row {name type gates devices} {
+proc row {name ring left centre {axis_gap 0}} {
     global rows
-    lappend rows [dict create name $name type $type gates $gates devices $devices]
+    lappend rows [dict create name $name ring $ring left $left centre $centre axis_gap $axis_gap]
 }
 
-#-------------------------------------------------------------------------------
-# Trim gates, NMOS
-#-------------------------------------------------------------------------------
-set gate_w  0.42
-set gate_l  0.15
-set sign_wn 0.42
-set sign_wp 0.84
-
-set devices {}
-foreach k {3 2 1 0} {
-    lappend devices [list xgp${k}d $gate_w $gate_l 1 nand_p$k trim4  vss]
-    lappend devices [list xgp${k}c $gate_w $gate_l 1 gate_p$k trim$k nand_p$k]
-}
-lappend devices [list xm26 $sign_wn $gate_l 1 sign_b trim4 vss]
-foreach k {0 1 2 3} {
-    lappend devices [list xgn${k}c $gate_w $gate_l 1 nand_n$k trim$k gate_n$k]
-    lappend devices [list xgn${k}d $gate_w $gate_l 1 vss sign_b nand_n$k]
-}
-row trim_nmos n up $devices
-
-#-------------------------------------------------------------------------------
-# Trim gates, PMOS
-#-------------------------------------------------------------------------------
-set devices {}
-foreach k {3 2 1 0} {
-    lappend devices [list xgp${k}a $gate_w $gate_l 1 gate_p$k trim$k vdd]
-    lappend devices [list xgp${k}b $gate_w $gate_l 1 gate_p$k trim4  vdd]
-}
-lappend devices [list xm25 $sign_wp $gate_l 1 sign_b trim4 vdd]
-foreach k {0 1 2 3} {
-    lappend devices [list xgn${k}b $gate_w $gate_l 1 vdd sign_b gate_n$k]
-    lappend devices [list xgn${k}a $gate_w $gate_l 1 vdd trim$k gate_n$k]
-}
-row trim_pmos p up $devices
-
-#-------------------------------------------------------------------------------
-# Trim banks
-#-------------------------------------------------------------------------------
-# Units of one geometry in two rows, bit 3 in the upper one, a dummy at each
-# end of every bank. The n bank mirrors the p bank, so its near node is the
-# left stripe.
-set unit_w 0.42
-set unit_l 0.15
-
-proc bank {units} {
-    global unit_w unit_l
-    set dummy [list $unit_w $unit_l 1 vdd vdd vdd]
-    set bank_p [list [concat xdp_[llength $units] $dummy]]
-    set bank_n [list [concat xdn_[llength $units] $dummy]]
-    foreach {k count} $units {
-        for {set i 0} {$i < $count} {incr i} {
-            lappend bank_p [list xsp${k}_$i $unit_w $unit_l 1 drain_p gate_p$k cap_p$k]
-            set bank_n [linsert $bank_n 0 [list xsn${k}_$i $unit_w $unit_l 1 cap_n$k gate_n$k drain_n]]
-        }
+# Trim drivers. The wide pull-downs of bits 2 and 3 are split into parallel
+# devices of at most 1.68 um to keep the row low.
+set gate_l 0.15
+set left {}
+foreach {k w count} {3 1.68 2 2 1.68 1 1 0.84 1 0 0.42 1} {
+    for {set i 0} {$i < $count} {incr i} {
+        lappend left [list xgp${k}d$i xgn${k}d$i n $w $gate_l 1 up nand_p$k trim4 vss]
     }
-    lappend bank_p [concat xdp_[llength $units]b $dummy]
-    set bank_n [linsert $bank_n 0 [concat xdn_[llength $units]b $dummy]]
-    return [concat $bank_p $bank_n]
+    for {set i 0} {$i < $count} {incr i} {
+        lappend left [list xgp${k}c$i xgn${k}c$i n $w $gate_l 1 up far_p$k trim$k nand_p$k]
+    }
 }
-row trim_banks_low  p down [bank {2 4 1 2 0 1}]
-row trim_banks_high p down [bank {3 8}]
+row trim_nmos down $left [list [list xm26 - n 0.42 $gate_l 1 up sign_b trim4 vss]]
+
+set left {}
+foreach k {3 2 1 0} {
+    lappend left [list xgp${k}b xgn${k}b p 0.42 $gate_l 1 down far_p$k trim4  vdd]
+    lappend left [list xgp${k}a xgn${k}a p 0.42 $gate_l 1 down far_p$k trim$k vdd]
+}
+row trim_pmos up $left [list [list xm25 - p 0.84 $gate_l 1 down sign_b trim4 vdd]]
+
+# Trim bank with its node capacitor and reset. The held-off unit ends the bank
+# outside and a tied dummy inside, next to the node capacitor.
+set unit_w 0.42
+set unit_l 0.3
+set left [list [list xdp xdn n $unit_w $unit_l 1 up vdd drain_p vdd]]
+foreach {k count} {3 8 2 4 1 2 0 1} {
+    for {set i 0} {$i < $count} {incr i} {
+        lappend left [list xsp${k}_$i xsn${k}_$i n $unit_w $unit_l 1 up far_p$k drain_p far_p$k]
+    }
+}
+lappend left [list xdb1 xdb2 n $unit_w $unit_l 1 up vss vss vss]
+lappend left [list xc1  xc2  n 2.5 1.3  2 up vss drain_p vss]
+lappend left [list xm4  xm5  p 1   0.15 1 down drain_p clk vdd]
+row bank down $left {}
+
+# Input pair in eight segments, B A A B on the p side, so the mirror completes
+# a common centroid (B A A B tail A B B A). The second-stage inputs sit at the
+# outer ends with their gates on the drain channel.
+set pair_w   2
+set pair_l   0.4
+set second_w 2
+set second_l 0.3
+row input_pair up [list \
+    [list xm11  xm12  n $second_w $second_l 4 down latch_p drain_p vss  ] \
+    [list xdi1  xdi2  n $pair_w   $pair_l   1 up   vss     vss     vss  ] \
+    [list xm2d  xm1d  n $pair_w   $pair_l   1 up   drain_n inn     tail1] \
+    [list xm1c  xm2c  n $pair_w   $pair_l   1 up   drain_p inp     tail1] \
+    [list xm1b  xm2b  n $pair_w   $pair_l   1 up   drain_p inp     tail1] \
+    [list xm2a  xm1a  n $pair_w   $pair_l   1 up   drain_n inn     tail1]] \
+    [list [list xm3 - n 1 0.15 1 up tail1 clk vss]]
+
+# Latch, buffers outside, cross-coupled pairs together on the axis. Devices
+# wider than 2 um are split into parallel devices, since the generator puts
+# the gate contacts of minimum-length fingers on alternate sides.
+row latch up [list \
+    [list xm14  xm16  n 0.5 0.15 1 down set_b   latch_p vss    ] \
+    [list xm13  xm15  p 1   0.15 1 down set_b   latch_p vdd    ] \
+    [list xm6a  xm6c  p 2   0.15 1 down tail2   clk_b   vdd    ] \
+    [list xm6b  xm6d  p 2   0.15 1 down tail2   clk_b   vdd    ] \
+    [list xm7a  xm8a  p 2   0.15 1 down latch_p latch_n tail2  ] \
+    [list xm7b  xm8b  p 2   0.15 1 down latch_p latch_n tail2  ] \
+    [list xm9a  xm10a n 2   0.15 1 down latch_p latch_n vss    ] \
+    [list xm9b  xm10b n 2   0.15 1 down latch_p latch_n vss    ]] \
+    [list [list xmc2 - n 1 0.15 1 down clk_b clk vss]]
+
+# decision latch and the clock inverter's PMOS
+row decision up [list \
+    [list xm20  xm24  n 1 0.15 1 down stack_p outn  vss    ] \
+    [list xm19  xm23  n 1 0.15 1 down outp    set_b stack_p] \
+    [list xm18  xm22  p 1 0.15 1 down outp    outn  vdd    ] \
+    [list xm17  xm21  p 1 0.15 1 down outp    set_b vdd    ]] \
+    [list [list xmc1 - p 2 0.15 1 down clk_b clk vdd]]
 
 #-------------------------------------------------------------------------------
-# Input pair and tail
+# Lanes of each channel, from the bottom
 #-------------------------------------------------------------------------------
-# Common centroid, each side in two halves of two fingers (ABBA) with the tail
-# at the centre and a dummy at each end.
-set pair_w  6.2
-set pair_l  0.3
-set pair_nf 2
-set tail_w  1
-set tail_l  0.15
+# Channel c lies under row c. "a|b" shares a lane between nets on opposite
+# sides, "-" leaves a lane empty, and a supply may have a second lane (vdd^)
+# for the stubs from the row above, joined to the first at the spines.
+set lanes(0) {vss nand_p3|nand_n3 nand_p2|nand_n2 nand_p1|nand_n1 nand_p0|nand_n0 far_p3|far_n3 far_p2|far_n2 far_p1|far_n1 far_p0|far_n0 sign_b}
+set lanes(1) {trim4 sign_b trim3 trim2 trim1 trim0}
+set lanes(2) {vdd sign_b far_p3|far_n3 far_p2|far_n2 far_p1|far_n1 far_p0|far_n0 clk vdd^ vss}
+set lanes(3) {drain_p drain_n - - tail1}
+set lanes(4) {vss inp inn clk latch_p latch_n clk_b}
+set lanes(5) {vss vdd latch_p|latch_n tail2 clk_b set_b|reset_b outp outn clk}
+set lanes(6) {outp|outn stack_p|stack_n clk_b vss vdd}
 
-set finger [expr {$pair_w / 2 / $pair_nf}]
-row input_pair n up [list \
-    [list xdi1 $finger $pair_l $pair_nf vss     vss vss  ] \
-    [list xm1a $finger $pair_l $pair_nf drain_p inp tail1] \
-    [list xm2a $finger $pair_l $pair_nf drain_n inn tail1] \
-    [list xm3  $tail_w $tail_l 1        tail1   clk vss  ] \
-    [list xm2b $finger $pair_l $pair_nf drain_n inn tail1] \
-    [list xm1b $finger $pair_l $pair_nf drain_p inp tail1] \
-    [list xdi2 $finger $pair_l $pair_nf vss     vss vss  ]]
-
-#-------------------------------------------------------------------------------
-# Latch with buffers and decision latch, NMOS
-#-------------------------------------------------------------------------------
-set clkinv_wp 2
-set clkinv_wn 1
-set reset_w   1
-set reset_l   0.15
-set latch_w   4
-set latch_l   0.15
-set latch_tail_w 8
-set buffer_wn 0.5
-set buffer_wp 1
-set decide_w  1
-
-row latch_nmos n down [list \
-    [list xm14 $buffer_wn 0.15     1 set_b   latch_p vss    ] \
-    [list xm19 $decide_w  0.15     1 outp    set_b   stack_p] \
-    [list xm20 $decide_w  0.15     1 stack_p outn    vss    ] \
-    [list xm11 $latch_w   $latch_l 1 latch_p drain_p vss    ] \
-    [list xm9  $latch_w   $latch_l 1 latch_p latch_n vss    ] \
-    [list xmc2 $clkinv_wn 0.15     1 clk_b   clk     vss    ] \
-    [list xm10 $latch_w   $latch_l 1 vss     latch_p latch_n] \
-    [list xm12 $latch_w   $latch_l 1 vss     drain_n latch_n] \
-    [list xm24 $decide_w  0.15     1 vss     outp    stack_n] \
-    [list xm23 $decide_w  0.15     1 stack_n reset_b outn   ] \
-    [list xm16 $buffer_wn 0.15     1 vss     latch_n reset_b]]
-
-#-------------------------------------------------------------------------------
-# Latch, resets, buffers and decision latch, PMOS
-#-------------------------------------------------------------------------------
-set tail_half [expr {$latch_tail_w / 2}]
-row latch_pmos p up [list \
-    [list xm13 $buffer_wp 0.15     1 set_b   latch_p vdd    ] \
-    [list xm17 $decide_w  0.15     1 outp    set_b   vdd    ] \
-    [list xm18 $decide_w  0.15     1 outp    outn    vdd    ] \
-    [list xm4  $reset_w   $reset_l 1 drain_p clk     vdd    ] \
-    [list xm7  $latch_w   $latch_l 1 latch_p latch_n tail2  ] \
-    [list xm6a $tail_half 0.15     1 tail2   clk_b   vdd    ] \
-    [list xmc1 $clkinv_wp 0.15     1 clk_b   clk     vdd    ] \
-    [list xm6b $tail_half 0.15     1 vdd     clk_b   tail2  ] \
-    [list xm8  $latch_w   $latch_l 1 tail2   latch_p latch_n] \
-    [list xm5  $reset_w   $reset_l 1 vdd     clk     drain_n] \
-    [list xm22 $decide_w  0.15     1 vdd     outp    outn   ] \
-    [list xm21 $decide_w  0.15     1 vdd     reset_b outn   ] \
-    [list xm15 $buffer_wp 0.15     1 vdd     latch_n reset_b]]
-
-#-------------------------------------------------------------------------------
-# Nets
-#-------------------------------------------------------------------------------
-set ports   {inp inn clk outp outn trim4 trim3 trim2 trim1 trim0 vdd vss}
-set right   {drain_n latch_n reset_b outn gate_n0 gate_n1 gate_n2 gate_n3}
+set ports {inp inn clk outp outn trim4 trim3 trim2 trim1 trim0 vdd vss}
+set probes {drain_p drain_n latch_p latch_n}
 set supplies {vss vdd}
-set pairs   {drain_p drain_n latch_p latch_n set_b reset_b}
-
-#-------------------------------------------------------------------------------
-# Integration capacitors
-#-------------------------------------------------------------------------------
-set cap_w 6.5
-set cap_l 6.5
-set cap_cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $cap_w l $cap_l nx 1 ny 1]
-load $cap_cell
-save $cap_cell
-set cap_rects [read_rects $cap_cell.mag]
 
 #===============================================================================
 # Placement
 #===============================================================================
 
-# terminal uses, for the far nodes
+proc body {type} { return [expr {$type eq "n" ? "vss" : "vdd"}] }
+
+# terminal uses, so a far node used once gets no stub
 set uses [dict create]
 foreach r $rows {
-    foreach d [dict get $r devices] {
-        foreach net [lrange $d 4 6] { dict incr uses $net }
+    foreach d [concat [dict get $r left] [dict get $r centre]] {
+        foreach net [lrange $d 7 9] {
+            dict incr uses $net
+            if {[lindex $d 1] ne "-"} { dict incr uses [mirror_net $net] }
+        }
     }
 }
 
-# device cells and row widths
+proc gap {a b} {
+    global ring_gap well_gap
+    if {[dict get $a type] ne [dict get $b type]} { return $well_gap }
+    if {[dict get $a height] != [dict get $b height]} { return $ring_gap }
+    return 0
+}
+
+# x of every device, the centre group on the axis and the p side outwards
+set row_count [llength $rows]
 set half_width 0
-set row_index 0
-foreach r $rows {
-    set placed {}
+for {set r 0} {$r < $row_count} {incr r} {
+    set spec [lindex $rows $r]
+    set centre {}
     set width 0
-    set height 0
-    set last 0
-    foreach d [dict get $r devices] {
-        lassign $d name w l nf
-        set info [mos [dict get $r type] $w $l $nf [dict get $r gates]]
-        set h [expr {[dict get $info top] - [dict get $info bottom]}]
-        set gap [expr {$last && $h != $last ? $ring_gap : 0}]
-        lappend placed [list $d $info $gap]
-        incr width [expr {[dict get $info pitch] + $gap}]
-        if {$h > $height} { set height $h }
-        set last $h
+    set last ""
+    foreach d [dict get $spec centre] {
+        lassign $d name - type w l nf dir
+        set info [mos $type $w $l $nf $dir]
+        if {$last ne ""} { incr width [gap $last $info] }
+        lappend centre [list $d $info $width]
+        incr width [dict get $info pitch]
+        set last $info
     }
-    set x [expr {-$width / 2}]
-    set stubs {}
+    set placed {}
+    foreach item $centre {
+        lassign $item d info offset
+        set x [expr {$offset - $width / 2 + [dict get $info pitch] / 2}]
+        lappend placed [list [lindex $d 0] $info $x 0 [lrange $d 7 9] [lindex $d 6]]
+    }
+    set edge [expr {-$width / 2 - [dict get $spec axis_gap]}]
+    set inner [expr {[llength $centre] ? [lindex $centre 0 1] : ""}]
+    foreach d [lreverse [dict get $spec left]] {
+        lassign $d name other type w l nf dir drain gate source
+        set info [mos $type $w $l $nf $dir]
+        if {$inner ne ""} { set edge [expr {$edge - [gap $info $inner]}] }
+        set x [expr {$edge - [dict get $info pitch] / 2}]
+        lappend placed [list $name $info $x 0 [list $drain $gate $source] $dir]
+        set nets {}
+        foreach net [list $drain $gate $source] { lappend nets [mirror_net $net] }
+        lappend placed [list $other $info [expr {-$x}] 1 $nets $dir]
+        set edge [expr {$edge - [dict get $info pitch]}]
+        set inner $info
+    }
+    set row_devices($r) [lsort -integer -index 2 $placed]
+    set row_height($r) 0
     foreach item $placed {
-        lassign $item d info gap
-        incr x $gap
-        lassign $d name w l nf drain gate source
-        set x0 [expr {$x + [dict get $info pitch] / 2}]
-        dict set info x $x0
-        set gate_dir [dict get $r gates]
-        set diff_dir [expr {$gate_dir eq "up" ? "down" : "up"}]
+        set h [dict get [lindex $item 1] height]
+        if {$h > $row_height($r)} { set row_height($r) $h }
+    }
+    if {-$edge > $half_width} { set half_width [expr {-$edge}] }
+    set row_half($r) [expr {-$edge}]
+}
+
+# Stubs {net x y dir} with y from the row's bottom, and ties {x1 y1 x2 y2}
+# from the outer stripes and tied gates to the ring.
+for {set r 0} {$r < $row_count} {incr r} {
+    set stubs {}
+    set ties {}
+    set ring_dir [dict get [lindex $rows $r] ring]
+    set run_start 1
+    set devices $row_devices($r)
+    for {set n 0} {$n < [llength $devices]} {incr n} {
+        lassign [lindex $devices $n] name info x0 flip nets dir
+        lassign $nets drain gate source
+        set sign [expr {$flip ? -1 : 1}]
+        set bottom [dict get $info bottom]
+        set diff_dir [expr {$dir eq "up" ? "down" : "up"}]
+        set body [body [dict get $info type]]
+        set stripes [dict get $info stripes]
+        set last [expr {[llength $stripes] - 1}]
         set i 0
-        foreach s [dict get $info stripes] {
+        foreach st $stripes {
             set net [expr {$i % 2 ? $drain : $source}]
-            incr i
-            if {[dict get $uses $net] < 2} { continue }
-            lassign $s x1 y1 x2 y2
-            lappend stubs [list $net [expr {$x0 + ($x1 + $x2) / 2}] \
-                [expr {($y1 + $y2) / 2 - [dict get $info bottom]}] $diff_dir]
-        }
-        set body [expr {[dict get $r type] eq "n" ? "vss" : "vdd"}]
-        set ring_y [expr {([dict get $info top] + [dict get $info bottom]) / 2 - [dict get $info bottom]}]
-        lappend stubs [list $body [expr {$x0 + [dict get $info ring_x]}] $ring_y $diff_dir]
-        set gx {}
-        set gy {}
-        foreach g [dict get $info gates] {
-            lassign $g x1 y1 x2 y2
-            lappend gx [expr {$x1 - 12}] [expr {$x2 + 12}]
-            lappend gy [expr {$y1 - 6}] [expr {$y2 + 6}]
-        }
-        set gx [lsort -integer $gx]
-        set gy [lsort -integer $gy]
-        dict set info gate_bar [list [lindex $gx 0] [lindex $gy 0] [lindex $gx end] [lindex $gy end]]
-        lappend stubs [list $gate [expr {$x0 + ([lindex $gx 0] + [lindex $gx end]) / 2}] \
-            [expr {([lindex $gy 0] + [lindex $gy end]) / 2 - [dict get $info bottom]}] $gate_dir]
-        dict set info name $name
-        lappend cells $info
-        incr x [dict get $info pitch]
-    }
-    set row_cells($row_index) $cells
-    unset cells
-    set row_stubs($row_index) $stubs
-    set row_height($row_index) $height
-    if {$width / 2 > $half_width} { set half_width [expr {$width / 2}] }
-    incr row_index
-}
-set row_count $row_index
-
-# channels: channel c lies under row c, with the stubs from below ending on
-# its lower tracks and the stubs from above on its upper tracks
-set net_groups [dict create]
-for {set c 0} {$c <= $row_count} {incr c} {
-    foreach group {below above} { set stub_xs($group) [dict create] }
-    if {$c > 0} {
-        foreach s $row_stubs([expr {$c - 1}]) {
-            if {[lindex $s 3] eq "up"} { dict lappend stub_xs(below) [lindex $s 0] [lindex $s 1] }
-        }
-    }
-    if {$c < $row_count} {
-        foreach s $row_stubs($c) {
-            if {[lindex $s 3] eq "down"} { dict lappend stub_xs(above) [lindex $s 0] [lindex $s 1] }
-        }
-    }
-    foreach group {below above} {
-        set channel_xs($c,$group) $stub_xs($group)
-        foreach net [dict keys $stub_xs($group)] { dict incr net_groups $net }
-    }
-}
-
-# supply spines at both sides
-set spine_x [dict create]
-set k 0
-foreach net $supplies {
-    dict set spine_x $net,left  [expr {-$half_width - $spine_gap - $k * $spine_pitch}]
-    dict set spine_x $net,right [expr {$half_width + $spine_gap + $k * $spine_pitch}]
-    incr k
-}
-set left_edge  [expr {-$half_width - $spine_gap - ($k - 1) * $spine_pitch - $spine_half}]
-set right_edge [expr {-$left_edge}]
-
-# risers: a metal3 riser near its stubs for every other net that reaches more
-# than one group, mirrored for the p and n nets
-set reach [dict create]
-set stub_x [dict create]
-for {set c 0} {$c <= $row_count} {incr c} {
-    foreach group {below above} {
-        dict for {net list} $channel_xs($c,$group) {
-            dict lappend reach $net $c
-            foreach x $list { dict lappend stub_x $net $x }
-        }
-    }
-}
-proc mirror_net {net} {
-    if {[regsub {_p(\d*)$} $net {_n\1} other]} { return $other }
-    if {[regsub {_n(\d*)$} $net {_p\1} other]} { return $other }
-    return [dict get {set_b reset_b reset_b set_b outp outn outn outp inp inn inn inp} $net]
-}
-proc riser_free {x channels} {
-    global risers spine_pitch
-    foreach r $risers {
-        lassign $r other_x low high
-        if {abs($x - $other_x) < $spine_pitch &&
-            [lindex $channels 0] <= $high && $low <= [lindex $channels end]} { return 0 }
-    }
-    return 1
-}
-set risers {}
-set riser_nets {}
-dict for {net count} $net_groups {
-    if {($count > 1 || $net in {drain_p drain_n}) && $net ni $supplies} { lappend riser_nets $net }
-}
-foreach net [lsort $riser_nets] {
-    if {[dict exists $spine_x $net,riser]} { continue }
-    set channels [lsort -integer [dict get $reach $net]]
-    set xs [lsort -integer [dict get $stub_x $net]]
-    set want [lindex $xs [expr {[llength $xs] / 2}]]
-    set other ""
-    catch { set other [mirror_net $net] }
-    if {$other ne "" && $other in $riser_nets} {
-        if {$net in $right} {
-            set swap $net
-            set net $other
-            set other $swap
-        }
-        set channels [lsort -integer [concat $channels [dict get $reach $other]]]
-        if {$want > 0} { set want [expr {-$want}] }
-        if {$want > -$spine_pitch} { set want [expr {-$spine_pitch}] }
-        set x $want
-        while {![riser_free $x $channels] || ![riser_free [expr {-$x}] $channels]} { incr x -20 }
-        dict set spine_x $net,riser $x
-        dict set spine_x $other,riser [expr {-$x}]
-        lappend risers [list $x [lindex $channels 0] [lindex $channels end]]
-        lappend risers [list [expr {-$x}] [lindex $channels 0] [lindex $channels end]]
-    } else {
-        for {set step 0} {1} {incr step 20} {
-            if {[riser_free [expr {$want + $step}] $channels]} { set x [expr {$want + $step}]; break }
-            if {[riser_free [expr {$want - $step}] $channels]} { set x [expr {$want - $step}]; break }
-        }
-        dict set spine_x $net,riser $x
-        lappend risers [list $x [lindex $channels 0] [lindex $channels end]]
-    }
-}
-
-# track spans, with the spine ends and balanced pairs
-proc partner {net} {
-    global pairs
-    set i [lsearch $pairs $net]
-    if {$i < 0} { return "" }
-    return [lindex $pairs [expr {$i ^ 1}]]
-}
-for {set c 0} {$c <= $row_count} {incr c} {
-    foreach group {below above} {
-        set spans [dict create]
-        dict for {net list} $channel_xs($c,$group) {
-            foreach side {left right riser} {
-                if {[dict exists $spine_x $net,$side]} { lappend list [dict get $spine_x $net,$side] }
-            }
-            set list [lsort -integer $list]
-            dict set spans $net [list [lindex $list 0] [lindex $list end]]
-        }
-        dict for {net span} $spans {
-            set other [partner $net]
-            if {$other ne "" && [dict exists $spans $other]} {
-                set reach 0
-                foreach v [concat $span [dict get $spans $other]] {
-                    if {abs($v) > $reach} { set reach [expr {abs($v)}] }
+            lassign $st x1 y1 x2 y2
+            if {$net eq $body && ($i == 0 || $i == $last)} {
+                set ring_in [dict get $info ring_in]
+                if {$i == 0} {
+                    set a $ring_in; set b $x2
+                } else {
+                    set a $x1; set b [expr {-$ring_in}]
                 }
-                dict set spans $net [list [expr {-$reach}] $reach]
+                lappend ties [list [expr {$x0 + min($sign * $a, $sign * $b)}] [expr {$y1 - $bottom}] \
+                    [expr {$x0 + max($sign * $a, $sign * $b)}] [expr {$y2 - $bottom}]]
+            } elseif {[dict get $uses $net] >= 2} {
+                lappend stubs [list $net [expr {$x0 + $sign * ($x1 + $x2) / 2}] \
+                    [expr {($y1 + $y2) / 2 - $bottom}] $diff_dir]
             }
+            incr i
         }
-        set channel_spans($c,$group) $spans
+        lassign [dict get $info gate_bar] x1 y1 x2 y2
+        set gate_x [expr {$x0 + $sign * ($x1 + $x2) / 2}]
+        if {$gate eq $body} {
+            set a [dict get $info ring_in]
+            lappend ties [list [expr {$x0 + min($sign * $a, $sign * $x2)}] [expr {$y1 - $bottom}] \
+                [expr {$x0 + max($sign * $a, $sign * $x2)}] [expr {$y2 - $bottom}]]
+        } else {
+            lappend stubs [list $gate $gate_x [expr {($y1 + $y2) / 2 - $bottom}] $dir]
+        }
+
+        # one ring stub at the outer end of each run of shared rings
+        set next [lindex $devices [expr {$n + 1}] 1]
+        set run_end [expr {$next eq "" || [gap $info $next] != 0}]
+        set ring_off [expr {abs([dict get $info ring_x])}]
+        set ring_mid [expr {[dict get $info height] / 2}]
+        if {$run_start && $x0 <= 0} {
+            lappend stubs [list $body [expr {$x0 - $ring_off}] $ring_mid $ring_dir]
+        }
+        if {$run_end && $x0 >= 0} {
+            lappend stubs [list $body [expr {$x0 + $ring_off}] $ring_mid $ring_dir]
+        }
+        set run_start $run_end
     }
+    set row_stubs($r) $stubs
+    set row_ties($r) $ties
 }
 
-# tracks: in a group that holds a balanced pair, each pair gets two adjacent
-# lanes between vss shields over the whole width; the rest are packed
-proc pack {lanes net x1 x2} {
-    upvar $lanes group_lanes
-    global metal_space
-    set x1 [expr {$x1 - 40 - $metal_space}]
-    set x2 [expr {$x2 + 40 + $metal_space}]
+# stubs by channel
+for {set c 0} {$c <= $row_count} {incr c} { set channel_stubs($c) {} }
+for {set r 0} {$r < $row_count} {incr r} {
+    foreach s $row_stubs($r) {
+        set c [expr {[lindex $s 3] eq "up" ? $r + 1 : $r}]
+        lappend channel_stubs($c) [concat $s $r]
+    }
+}
+for {set c 0} {$c <= $row_count} {incr c} {
+    set upper [regexp -all -inline {\S+\^} $lanes($c)]
+    set stubs {}
+    foreach s $channel_stubs($c) {
+        if {[lindex $s 3] eq "down" && "[lindex $s 0]^" in $upper} { lset s 0 "[lindex $s 0]^" }
+        lappend stubs $s
+    }
+    set channel_stubs($c) $stubs
+}
+
+# lane index of every net in every channel
+for {set c 0} {$c <= $row_count} {incr c} {
+    set lane_of($c) [dict create]
     set i 0
-    foreach lane $group_lanes {
-        set free 1
-        foreach span $lane {
-            if {!($x2 < [lindex $span 0] || $x1 > [lindex $span 1])} { set free 0 }
-        }
-        if {$free} {
-            lset group_lanes $i [concat $lane [list [list $x1 $x2]]]
-            return $i
+    foreach entry $lanes($c) {
+        foreach net [split $entry |] {
+            if {$net ne "-"} { dict set lane_of($c) $net $i }
         }
         incr i
     }
-    lappend group_lanes [list [list $x1 $x2]]
-    return $i
-}
-set shield_x1 [dict get $spine_x vss,left]
-set shield_x2 [dict get $spine_x vss,right]
-for {set c 0} {$c <= $row_count} {incr c} {
-    set lanes 0
-    foreach group {below above} {
-        set spans $channel_spans($c,$group)
-        set group_lanes {}
-        set track_lane [dict create]
-        set balanced {}
-        foreach {a b} $pairs {
-            if {[dict exists $spans $a] || [dict exists $spans $b]} { lappend balanced $a $b }
+    foreach s $channel_stubs($c) {
+        if {![dict exists $lane_of($c) [lindex $s 0]]} {
+            error "channel $c has no lane for [lindex $s 0]"
         }
-        if {[llength $balanced]} {
-            dict set spans vss [list $shield_x1 $shield_x2]
-            lappend group_lanes {{-1000000 1000000}}
-            dict set track_lane vss 0
-            set shield 0
-            foreach {a b} $balanced {
-                foreach net [list $a $b] {
-                    lappend group_lanes {{-1000000 1000000}}
-                    if {[dict exists $spans $net]} {
-                        dict set track_lane $net [expr {[llength $group_lanes] - 1}]
-                    }
-                }
-                incr shield
-                lappend group_lanes {{-1000000 1000000}}
-                dict set spans vss#$shield [list $shield_x1 $shield_x2]
-                dict set track_lane vss#$shield [expr {[llength $group_lanes] - 1}]
-            }
-        }
-        foreach net [lsort [dict keys $spans]] {
-            if {[dict exists $track_lane $net]} { continue }
-            lassign [dict get $spans $net] x1 x2
-            dict set track_lane $net [pack group_lanes $net $x1 $x2]
-        }
-        dict for {net lane} $track_lane { dict set track_lane $net [expr {$lane + $lanes}] }
-        set channel_spans($c,$group) $spans
-        set channel_track($c,$group) $track_lane
-        incr lanes [llength $group_lanes]
     }
-    set channel_lanes($c) $lanes
 }
 
-# heights
+# channel and row heights
 set y 0
 for {set c 0} {$c <= $row_count} {incr c} {
     set channel_y($c) $y
-    if {$channel_lanes($c) > 0} {
-        set y [expr {$y + 2 * $track_margin + ($channel_lanes($c) - 1) * $track_pitch}]
-    }
+    set y [expr {$y + 2 * $lane_margin + ([llength $lanes($c)] - 1) * $lane_pitch}]
     if {$c < $row_count} {
-        set well [expr {[dict get [lindex $rows $c] type] eq "p" ? 40 : 0}]
-        set row_y($c) [expr {$y + $well}]
-        set y [expr {$y + $row_height($c) + 2 * $well}]
+        set row_y($c) [expr {$y + 40}]
+        set y [expr {$y + $row_height($c) + 80}]
     }
 }
 set top_y $y
 
-proc track_y {c group net} {
-    global channel_y channel_track track_margin track_pitch
-    return [expr {$channel_y($c) + $track_margin + [dict get $channel_track($c,$group) $net] * $track_pitch}]
+proc lane_y {c net} {
+    global channel_y lane_of lane_margin lane_pitch
+    return [expr {$channel_y($c) + $lane_margin + [dict get $lane_of($c) $net] * $lane_pitch}]
+}
+
+set spine_x(vss) [expr {-$half_width - 200}]
+set spine_x(vdd) [expr {$spine_x(vss) - $riser_space}]
+
+#-------------------------------------------------------------------------------
+# Risers
+#-------------------------------------------------------------------------------
+# A net on lanes in more than one channel gets one metal3 riser through them,
+# at one of its own stubs, the p-side net on the left and its mirror on the
+# right. The clocks rise on the axis.
+set channels_of [dict create]
+for {set c 0} {$c <= $row_count} {incr c} {
+    dict for {net i} $lane_of($c) {
+        if {[string trimright $net ^] ni $supplies} { dict lappend channels_of $net $c }
+    }
+}
+set risers {}
+proc riser_free {x y1 y2} {
+    global risers riser_space
+    foreach r $risers {
+        lassign $r - other low high
+        if {abs($x - $other) < $riser_space && $y1 < $high + $riser_space && $low < $y2 + $riser_space} { return 0 }
+    }
+    return 1
+}
+proc riser_span {net} {
+    global channels_of
+    set ys {}
+    foreach c [dict get $channels_of $net] { lappend ys [lane_y $c $net] }
+    set ys [lsort -integer $ys]
+    return [list [lindex $ys 0] [lindex $ys end]]
+}
+set riser_x [dict create clk 0]
+set done {}
+dict for {net chans} $channels_of {
+    if {[llength $chans] < 2 || $net in $done} { continue }
+    set other [mirror_net $net]
+    lassign [riser_span $net] y1 y2
+    if {[dict exists $riser_x $net]} {
+        lappend risers [list $net [dict get $riser_x $net] $y1 $y2]
+        lappend done $net
+        continue
+    }
+    if {$other ne $net && [dict exists $channels_of $other] && [dict get $channels_of $other] eq $chans} {
+        # the p net decides, its mirror follows
+        set p [expr {[regexp {_n\d*$|^inn$|^outn$|^reset_b$|^sign_b$} $net] ? $other : $net}]
+        set n [mirror_net $p]
+    } else {
+        set p $net
+        set n ""
+    }
+    set xs {}
+    foreach s [concat $channel_stubs([lindex $chans 0]) $channel_stubs([lindex $chans end])] {
+        if {[lindex $s 0] eq $p} { lappend xs [lindex $s 1] }
+    }
+    if {$n ne ""} {
+        set xs [lmap x $xs { expr {$x > 0 ? -$x : $x} }]
+    }
+    set want [lindex [lsort -integer $xs] [expr {[llength $xs] / 2}]]
+    set found ""
+    for {set step 0} {$step < 4000} {incr step 10} {
+        foreach x [list [expr {$want - $step}] [expr {$want + $step}]] {
+            if {$n ne "" && $x > -$riser_space / 2} { continue }
+            if {[riser_free $x $y1 $y2] && ($n eq "" || [riser_free [expr {-$x}] $y1 $y2])} {
+                set found $x
+                break
+            }
+        }
+        if {$found ne ""} { break }
+    }
+    if {$found eq ""} { error "no room for the riser of $p" }
+    dict set riser_x $p $found
+    lappend risers [list $p $found $y1 $y2]
+    lappend done $p
+    if {$n ne ""} {
+        dict set riser_x $n [expr {-$found}]
+        lappend risers [list $n [expr {-$found}] $y1 $y2]
+        lappend done $n
+    }
+}
+
+#-------------------------------------------------------------------------------
+# Lane spans
+#-------------------------------------------------------------------------------
+for {set c 0} {$c <= $row_count} {incr c} {
+    set spans [dict create]
+    foreach s $channel_stubs($c) { dict lappend spans [lindex $s 0] [lindex $s 1] }
+    dict for {net i} $lane_of($c) {
+        set supply [string trimright $net ^]
+        if {$supply in $supplies} {
+            dict lappend spans $net $spine_x($supply) [expr {-$spine_x($supply)}]
+        }
+        if {[dict exists $riser_x $net]} { dict lappend spans $net [dict get $riser_x $net] }
+    }
+    set lane_span($c) [dict create]
+    dict for {net xs} $spans {
+        set xs [lsort -integer $xs]
+        dict set lane_span($c) $net [list [expr {[lindex $xs 0] - 38}] [expr {[lindex $xs end] + 38}]]
+    }
+    # nets sharing a lane must not meet
+    foreach entry $lanes($c) {
+        set nets [split $entry |]
+        if {[llength $nets] < 2} { continue }
+        lassign [dict get $lane_span($c) [lindex $nets 0]] a1 a2
+        lassign [dict get $lane_span($c) [lindex $nets 1]] b1 b2
+        if {$a1 < $b2 + $metal_space && $b1 < $a2 + $metal_space} { error "lane $entry in channel $c overlaps" }
+    }
 }
 
 #===============================================================================
@@ -542,25 +518,39 @@ box values 0 0 0 0
 
 # devices, gate bars and wells
 for {set r 0} {$r < $row_count} {incr r} {
-    set x_min 0
-    set x_max 0
-    set y_max $row_y($r)
-    foreach info $row_cells($r) {
-        set x0 [dict get $info x]
+    set wells {}
+    foreach item [lsort -real -index 2 $row_devices($r)] {
+        lassign $item name info x0 flip
         set y0 [expr {$row_y($r) - [dict get $info bottom]}]
         box values 0 0 0 0
-        getcell [dict get $info cell] child 0 0 parent [um $x0] [um $y0]
-        identify [dict get $info name]
+        if {$flip} {
+            getcell [dict get $info cell] h child 0 0 parent [um $x0] [um $y0]
+        } else {
+            getcell [dict get $info cell] child 0 0 parent [um $x0] [um $y0]
+        }
+        identify $name
+        set sign [expr {$flip ? -1 : 1}]
         lassign [dict get $info gate_bar] x1 y1 x2 y2
-        paint_rect metal1 [expr {$x0 + $x1}] [expr {$y0 + $y1}] [expr {$x0 + $x2}] [expr {$y0 + $y2}]
-        set half [expr {[dict get $info pitch] / 2}]
-        if {$x0 - $half < $x_min} { set x_min [expr {$x0 - $half}] }
-        if {$x0 + $half > $x_max} { set x_max [expr {$x0 + $half}] }
-        set top [expr {$row_y($r) + [dict get $info top] - [dict get $info bottom]}]
-        if {$top > $y_max} { set y_max $top }
+        paint_rect metal1 [expr {$x0 + min($sign * $x1, $sign * $x2)}] [expr {$y0 + $y1}] \
+            [expr {$x0 + max($sign * $x1, $sign * $x2)}] [expr {$y0 + $y2}]
+        if {[dict get $info type] eq "p"} {
+            set half [expr {[dict get $info pitch] / 2}]
+            set top [expr {$row_y($r) + [dict get $info height]}]
+            if {[llength $wells] && [lindex $wells end 1] >= $x0 - $half - $well_gap + 1} {
+                lset wells end 1 [expr {$x0 + $half}]
+                lset wells end 2 [expr {max([lindex $wells end 2], $top)}]
+            } else {
+                lappend wells [list [expr {$x0 - $half}] [expr {$x0 + $half}] $top]
+            }
+        }
     }
-    if {[dict get [lindex $rows $r] type] eq "p"} {
-        paint_rect nwell [expr {$x_min - 60}] [expr {$row_y($r) - 40}] [expr {$x_max + 60}] [expr {$y_max + 40}]
+    foreach tie $row_ties($r) {
+        lassign $tie x1 y1 x2 y2
+        paint_rect metal1 $x1 [expr {$row_y($r) + $y1}] $x2 [expr {$row_y($r) + $y2}]
+    }
+    foreach well $wells {
+        lassign $well x1 x2 top
+        paint_rect nwell [expr {$x1 - 60}] [expr {$row_y($r) - 40}] [expr {$x2 + 60}] [expr {$top + 40}]
     }
 }
 
@@ -568,29 +558,24 @@ for {set r 0} {$r < $row_count} {incr r} {
 set metal1_shapes {}
 proc check_metal1 {net x1 y1 x2 y2} {
     global metal1_shapes metal_space
+    set net [string trimright $net ^]
     foreach shape $metal1_shapes {
         lassign $shape other a1 b1 a2 b2
         if {$other eq $net} { continue }
         if {$x1 < $a2 + $metal_space && $a1 < $x2 + $metal_space &&
             $y1 < $b2 + $metal_space && $b1 < $y2 + $metal_space} {
-            error "metal1 of $net at [um $x1] [um $y1] meets $other"
+            global clashes
+            lappend clashes "metal1 of $net at [um $x1] [um $y1] meets $other"
         }
     }
     lappend metal1_shapes [list $net $x1 $y1 $x2 $y2]
 }
-set track_x [dict create]
-for {set r 0} {$r < $row_count} {incr r} {
-    foreach s $row_stubs($r) {
-        lassign $s net x y dir
-        if {$dir eq "up"} {
-            set yt [track_y [expr {$r + 1}] below $net]
-        } else {
-            set yt [track_y $r above $net]
-        }
+for {set c 0} {$c <= $row_count} {incr c} {
+    foreach s $channel_stubs($c) {
+        lassign $s net x y dir r
+        set yt [lane_y $c $net]
         set ys [expr {$row_y($r) + $y}]
-        set y1 [expr {min($ys, $yt)}]
-        set y2 [expr {max($ys, $yt)}]
-        paint_rect metal1 [expr {$x - $stub_half}] $y1 [expr {$x + $stub_half}] $y2
+        paint_rect metal1 [expr {$x - $stub_half}] [expr {min($ys, $yt)}] [expr {$x + $stub_half}] [expr {max($ys, $yt)}]
         if {$dir eq "up"} {
             check_metal1 $net [expr {$x - 26}] [expr {$row_y($r) + $row_height($r)}] [expr {$x + 26}] [expr {$yt + 36}]
         } else {
@@ -602,26 +587,17 @@ for {set r 0} {$r < $row_count} {incr r} {
     }
 }
 
-# tracks and labels
+if {[info exists clashes]} { error [join $clashes "\n"] }
+
+# lanes and labels
 set labelled {}
-set spine_ys [dict create]
-foreach key [array names channel_spans] {
-    lassign [split $key ,] c group
-    dict for {net span} $channel_spans($key) {
+for {set c 0} {$c <= $row_count} {incr c} {
+    dict for {net span} $lane_span($c) {
         lassign $span x1 x2
-        set yt [track_y $c $group $net]
-        paint_rect metal2 [expr {$x1 - 38}] [expr {$yt - $track_half}] [expr {$x2 + 38}] [expr {$yt + $track_half}]
-        set net [lindex [split $net #] 0]
-        foreach side {left right riser} {
-            if {![dict exists $spine_x $net,$side]} { continue }
-            set xs [dict get $spine_x $net,$side]
-            paint_rect via2   [expr {$xs - 28}] [expr {$yt - 28}] [expr {$xs + 28}] [expr {$yt + 28}]
-            paint_rect metal2 [expr {$xs - 38}] [expr {$yt - 28}] [expr {$xs + 38}] [expr {$yt + 28}]
-            paint_rect metal3 [expr {$xs - 33}] [expr {$yt - 38}] [expr {$xs + 33}] [expr {$yt + 38}]
-            dict lappend spine_ys $net,$side $yt
-        }
-        if {$net ni $labelled} {
-            set xm [expr {($x1 + $x2) / 2}]
+        set yt [lane_y $c $net]
+        paint_rect metal2 $x1 [expr {$yt - $lane_half}] $x2 [expr {$yt + $lane_half}]
+        if {$net ni $labelled && ($net in $ports || $net in $probes)} {
+            set xm [expr {$net in $supplies ? $x1 + 40 : ($x1 + $x2) / 2}]
             box values [um [expr {$xm - 10}]] [um [expr {$yt - 10}]] [um [expr {$xm + 10}]] [um [expr {$yt + 10}]]
             label $net c metal2
             set index [lsearch $ports $net]
@@ -631,81 +607,33 @@ foreach key [array names channel_spans] {
     }
 }
 
-# spines, the supplies over the whole height
-dict for {key ys} $spine_ys {
-    lassign [split $key ,] net side
-    set xs [dict get $spine_x $key]
-    set ys [lsort -integer $ys]
-    set y1 [lindex $ys 0]
-    set y2 [lindex $ys end]
-    if {$net in {vdd vss}} { set y1 0; set y2 $top_y }
-    paint_rect metal3 [expr {$xs - $spine_half}] [expr {$y1 - 38}] [expr {$xs + $spine_half}] [expr {$y2 + 38}]
-    dict set spine_span $key [list $y1 $y2]
+# risers, and the supply spines over the whole height
+proc via2_at {x y} {
+    paint_rect via2   [expr {$x - 28}] [expr {$y - 28}] [expr {$x + 28}] [expr {$y + 28}]
+    paint_rect metal2 [expr {$x - 38}] [expr {$y - 28}] [expr {$x + 38}] [expr {$y + 28}]
+    paint_rect metal3 [expr {$x - 34}] [expr {$y - 38}] [expr {$x + 34}] [expr {$y + 38}]
 }
-
-#-------------------------------------------------------------------------------
-# Integration capacitors, mirrored outside the spines
-#-------------------------------------------------------------------------------
-# The top plate is reached on metal4 from the inner side, the bottom plate by
-# its own metal4 strip on the outer side, so no metal3 comes near capm.
-set capm_x1 1000000; set capm_x2 -1000000; set capm_y1 1000000; set capm_y2 -1000000
-foreach r [dict get $cap_rects mimcap] {
-    lassign $r x1 y1 x2 y2
-    set capm_x1 [expr {min($capm_x1, $x1)}]
-    set capm_x2 [expr {max($capm_x2, $x2)}]
-    set capm_y1 [expr {min($capm_y1, $y1)}]
-    set capm_y2 [expr {max($capm_y2, $y2)}]
+foreach r $risers {
+    lassign $r net x y1 y2
+    paint_rect metal3 [expr {$x - $riser_half}] [expr {$y1 - 38}] [expr {$x + $riser_half}] [expr {$y2 + 38}]
+    foreach c [dict get $channels_of $net] { via2_at $x [lane_y $c $net] }
 }
-set strip_x1 1000000; set strip_x2 -1000000; set strip_y1 0
-foreach r [dict get $cap_rects via3] {
-    lassign $r x1 y1 x2 y2
-    set strip_x1 [expr {min($strip_x1, $x1)}]
-    set strip_x2 [expr {max($strip_x2, $x2)}]
-    set strip_y1 [expr {min($strip_y1, $y1)}]
-}
-set bottom_y1 1000000
-foreach r [dict get $cap_rects metal3] { set bottom_y1 [expr {min($bottom_y1, [lindex $r 1])}] }
-
-foreach {net side flip} {drain_p left -1 drain_n right 1} {
-    lassign [dict get $spine_span drain_p,riser] y1 y2
-    lassign [dict get $spine_span drain_n,riser] y3 y4
-    set cy [expr {(min($y1, $y3) + max($y2, $y4)) / 2}]
-    if {$side eq "left"} {
-        set edge [expr {$left_edge - 40}]
-        set cx [expr {$edge - $capm_space + $capm_x1}]
-        box values 0 0 0 0
-        getcell $cap_cell h child 0 0 parent [um $cx] [um $cy]
-    } else {
-        set edge [expr {$right_edge + 40}]
-        set cx [expr {$edge + $capm_space - $capm_x1}]
-        box values 0 0 0 0
-        getcell $cap_cell child 0 0 parent [um $cx] [um $cy]
+foreach net $supplies {
+    foreach x [list $spine_x($net) [expr {-$spine_x($net)}]] {
+        paint_rect metal3 [expr {$x - $riser_half}] 0 [expr {$x + $riser_half}] $top_y
+        for {set c 0} {$c <= $row_count} {incr c} {
+            foreach lane [list $net $net^] {
+                if {[dict exists $lane_of($c) $lane]} { via2_at $x [lane_y $c $lane] }
+            }
+        }
     }
-    identify [expr {$net eq "drain_p" ? "xc1" : "xc2"}]
-
-    # top plate to its spine
-    set xs [dict get $spine_x $net,riser]
-    set plate [expr {$cx + $flip * ($capm_x1 + 60)}]
-    paint_rect via3   [expr {$xs - 32}] [expr {$cy - 32}] [expr {$xs + 32}] [expr {$cy + 32}]
-    paint_rect metal3 [expr {$xs - 42}] [expr {$cy - 32}] [expr {$xs + 42}] [expr {$cy + 32}]
-    paint_rect metal4 [expr {min($xs - 40, $plate)}] [expr {$cy - 40}] [expr {max($xs + 40, $plate)}] [expr {$cy + 40}]
-
-    # bottom plate strip to the vss spine, under the capacitor
-    set vs [dict get $spine_x vss,$side]
-    set strip_outer [expr {$cx + $flip * $strip_x2}]
-    set strip_inner [expr {$cx + $flip * $strip_x1}]
-    set yb [expr {$cy + $bottom_y1 - 60 - 40}]
-    paint_rect metal4 [expr {min($strip_outer, $strip_inner)}] [expr {$yb - 40}] [expr {max($strip_outer, $strip_inner)}] [expr {$cy + $strip_y1}]
-    paint_rect metal4 [expr {min($vs - 40, $strip_outer)}] [expr {$yb - 40}] [expr {max($vs + 40, $strip_outer)}] [expr {$yb + 40}]
-    paint_rect via3   [expr {$vs - 32}] [expr {$yb - 32}] [expr {$vs + 32}] [expr {$yb + 32}]
-    paint_rect metal3 [expr {$vs - 42}] [expr {$yb - 32}] [expr {$vs + 42}] [expr {$yb + 32}]
 }
 
 #-------------------------------------------------------------------------------
 # Ports and probe labels
 #-------------------------------------------------------------------------------
-foreach net $ports {
-    if {$net ni $labelled} { error "port $net has no track" }
+foreach net [concat $ports $probes] {
+    if {$net ni $labelled} { error "$net has no lane" }
 }
 
 select top cell

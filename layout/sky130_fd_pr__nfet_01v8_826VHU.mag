@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797807519
+timestamp 1797809469
 << checkpaint >>
 rect -1471 -1481 1471 1481
 << pwell >>
@@ -46,27 +46,29 @@ rect -17 49 17 83
 << locali >>
 rect -175 151 -79 185
 rect 79 151 175 185
-rect 141 89 175 151
 rect -33 49 -17 83
 rect 17 49 33 83
 rect -61 -1 -27 15
 rect -61 -77 -27 -61
 rect 27 -1 61 15
 rect 27 -77 61 -61
-rect 141 -151 175 -89
 rect -175 -185 -79 -151
 rect 79 -185 175 -151
 << viali >>
 rect -175 89 -141 151
 rect -175 -89 -141 89
+rect 141 89 175 151
 rect -17 49 17 83
 rect -61 -61 -27 -1
 rect 27 -61 61 -1
 rect -175 -151 -141 -89
+rect 141 -89 175 89
+rect 141 -151 175 -89
 << metal1 >>
 rect -181 151 -135 163
 rect -181 -151 -175 151
 rect -141 -151 -135 151
+rect 135 151 181 163
 rect -29 83 29 89
 rect -29 49 -17 83
 rect 17 49 29 83
@@ -80,9 +82,12 @@ rect 21 -61 27 -1
 rect 61 -61 67 -1
 rect 21 -73 67 -61
 rect -181 -163 -135 -151
+rect 135 -151 141 151
+rect 175 -151 181 151
+rect 135 -163 181 -151
 << properties >>
 string FIXED_BBOX -158 -168 158 168
 string gencell sky130_fd_pr__nfet_01v8
 string library sky130
-string parameters w 0.42 l 0.15 m 1 nf 1 diffcov 100 polycov 100 guard 1 glc 1 grc 1 gtc 1 gbc 1 tbcov 100 rlcov 100 topc 1 botc 0 poverlap 0 doverlap 1 lmin 0.15 wmin 0.42 class mosfet compatible {sky130_fd_pr__nfet_01v8 sky130_fd_pr__nfet_01v8_lvt  sky130_fd_bs_flash__special_sonosfet_star  sky130_fd_pr__nfet_g5v0d10v5 sky130_fd_pr__nfet_05v0_nvt  sky130_fd_pr__nfet_03v3_nvt} full_metal 1 viasrc 100 viadrn 100 viagate 100 viagb 0 viagr 0 viagl 100 viagt 0
+string parameters w 0.42 l 0.15 m 1 nf 1 diffcov 100 polycov 100 guard 1 glc 1 grc 1 gtc 1 gbc 1 tbcov 100 rlcov 100 topc 1 botc 0 poverlap 0 doverlap 1 lmin 0.15 wmin 0.42 class mosfet compatible {sky130_fd_pr__nfet_01v8 sky130_fd_pr__nfet_01v8_lvt  sky130_fd_bs_flash__special_sonosfet_star  sky130_fd_pr__nfet_g5v0d10v5 sky130_fd_pr__nfet_05v0_nvt  sky130_fd_pr__nfet_03v3_nvt} full_metal 1 viasrc 100 viadrn 100 viagate 100 viagb 0 viagr 100 viagl 100 viagt 0
 << end >>

@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797807519
+timestamp 1797809470
 << checkpaint >>
 rect -1471 -1539 1471 1539
 << pwell >>
@@ -46,27 +46,29 @@ rect -17 107 17 141
 << locali >>
 rect -175 209 -79 243
 rect 79 209 175 243
-rect 141 147 175 209
 rect -33 107 -17 141
 rect 17 107 33 141
 rect -61 57 -27 73
 rect -61 -135 -27 -119
 rect 27 57 61 73
 rect 27 -135 61 -119
-rect 141 -209 175 -147
 rect -175 -243 -79 -209
 rect 79 -243 175 -209
 << viali >>
 rect -175 147 -141 209
 rect -175 -147 -141 147
+rect 141 147 175 209
 rect -17 107 17 141
 rect -61 -119 -27 57
 rect 27 -119 61 57
 rect -175 -209 -141 -147
+rect 141 -147 175 147
+rect 141 -209 175 -147
 << metal1 >>
 rect -181 209 -135 221
 rect -181 -209 -175 209
 rect -141 -209 -135 209
+rect 135 209 181 221
 rect -29 141 29 147
 rect -29 107 -17 141
 rect 17 107 29 141
@@ -80,9 +82,12 @@ rect 21 -119 27 57
 rect 61 -119 67 57
 rect 21 -131 67 -119
 rect -181 -221 -135 -209
+rect 135 -209 141 209
+rect 175 -209 181 209
+rect 135 -221 181 -209
 << properties >>
 string FIXED_BBOX -158 -226 158 226
 string gencell sky130_fd_pr__nfet_01v8
 string library sky130
-string parameters w 1 l 0.15 m 1 nf 1 diffcov 100 polycov 100 guard 1 glc 1 grc 1 gtc 1 gbc 1 tbcov 100 rlcov 100 topc 1 botc 0 poverlap 0 doverlap 1 lmin 0.15 wmin 0.42 class mosfet compatible {sky130_fd_pr__nfet_01v8 sky130_fd_pr__nfet_01v8_lvt  sky130_fd_bs_flash__special_sonosfet_star  sky130_fd_pr__nfet_g5v0d10v5 sky130_fd_pr__nfet_05v0_nvt  sky130_fd_pr__nfet_03v3_nvt} full_metal 1 viasrc 100 viadrn 100 viagate 100 viagb 0 viagr 0 viagl 100 viagt 0
+string parameters w 1 l 0.15 m 1 nf 1 diffcov 100 polycov 100 guard 1 glc 1 grc 1 gtc 1 gbc 1 tbcov 100 rlcov 100 topc 1 botc 0 poverlap 0 doverlap 1 lmin 0.15 wmin 0.42 class mosfet compatible {sky130_fd_pr__nfet_01v8 sky130_fd_pr__nfet_01v8_lvt  sky130_fd_bs_flash__special_sonosfet_star  sky130_fd_pr__nfet_g5v0d10v5 sky130_fd_pr__nfet_05v0_nvt  sky130_fd_pr__nfet_03v3_nvt} full_metal 1 viasrc 100 viadrn 100 viagate 100 viagb 0 viagr 100 viagl 100 viagt 0
 << end >>

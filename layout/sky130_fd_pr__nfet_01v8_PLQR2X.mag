@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797807519
+timestamp 1797809470
 << checkpaint >>
 rect -1471 -1489 1471 1489
 << pwell >>
@@ -46,27 +46,29 @@ rect -17 -91 17 -57
 << locali >>
 rect -175 159 -79 193
 rect 79 159 175 193
-rect 141 97 175 159
 rect -61 69 -27 85
 rect -61 -23 -27 -7
 rect 27 69 61 85
 rect 27 -23 61 -7
 rect -33 -91 -17 -57
 rect 17 -91 33 -57
-rect 141 -159 175 -97
 rect -175 -193 -79 -159
 rect 79 -193 175 -159
 << viali >>
 rect -175 97 -141 159
 rect -175 -97 -141 97
+rect 141 97 175 159
 rect -61 -7 -27 69
 rect 27 -7 61 69
 rect -17 -91 17 -57
 rect -175 -159 -141 -97
+rect 141 -97 175 97
+rect 141 -159 175 -97
 << metal1 >>
 rect -181 159 -135 171
 rect -181 -159 -175 159
 rect -141 -159 -135 159
+rect 135 159 181 171
 rect -67 69 -21 81
 rect -67 -7 -61 69
 rect -27 -7 -21 69
@@ -80,9 +82,12 @@ rect -29 -91 -17 -57
 rect 17 -91 29 -57
 rect -29 -97 29 -91
 rect -181 -171 -135 -159
+rect 135 -159 141 159
+rect 175 -159 181 159
+rect 135 -171 181 -159
 << properties >>
 string FIXED_BBOX -158 -176 158 176
 string gencell sky130_fd_pr__nfet_01v8
 string library sky130
-string parameters w 0.5 l 0.15 m 1 nf 1 diffcov 100 polycov 100 guard 1 glc 1 grc 1 gtc 1 gbc 1 tbcov 100 rlcov 100 topc 0 botc 1 poverlap 0 doverlap 1 lmin 0.15 wmin 0.42 class mosfet compatible {sky130_fd_pr__nfet_01v8 sky130_fd_pr__nfet_01v8_lvt  sky130_fd_bs_flash__special_sonosfet_star  sky130_fd_pr__nfet_g5v0d10v5 sky130_fd_pr__nfet_05v0_nvt  sky130_fd_pr__nfet_03v3_nvt} full_metal 1 viasrc 100 viadrn 100 viagate 100 viagb 0 viagr 0 viagl 100 viagt 0
+string parameters w 0.5 l 0.15 m 1 nf 1 diffcov 100 polycov 100 guard 1 glc 1 grc 1 gtc 1 gbc 1 tbcov 100 rlcov 100 topc 0 botc 1 poverlap 0 doverlap 1 lmin 0.15 wmin 0.42 class mosfet compatible {sky130_fd_pr__nfet_01v8 sky130_fd_pr__nfet_01v8_lvt  sky130_fd_bs_flash__special_sonosfet_star  sky130_fd_pr__nfet_g5v0d10v5 sky130_fd_pr__nfet_05v0_nvt  sky130_fd_pr__nfet_03v3_nvt} full_metal 1 viasrc 100 viadrn 100 viagate 100 viagb 0 viagr 100 viagl 100 viagt 0
 << end >>
