@@ -208,8 +208,8 @@ row decision up [list \
 set lanes(0) {vss nand_p3|nand_n3 nand_p2|nand_n2 nand_p1|nand_n1 nand_p0|nand_n0 far_p3|far_n3 far_p2|far_n2 far_p1|far_n1 far_p0|far_n0 sign_b}
 set lanes(1) {trim4 sign_b trim3 trim2 trim1 trim0}
 set lanes(2) {vdd sign_b far_p3|far_n3 far_p2|far_n2 far_p1|far_n1 far_p0|far_n0 clk vdd^ vss}
-set lanes(3) {drain_p drain_n - - tail1}
-set lanes(4) {vss inp inn clk latch_p latch_n clk_b}
+set lanes(3) {drain_p drain_n - - - tail1}
+set lanes(4) {vss - inp inn - clk - latch_p latch_n - - clk_b}
 set lanes(5) {vss vdd latch_p|latch_n tail2 clk_b set_b|reset_b outp outn clk}
 set lanes(6) {outp|outn stack_p|stack_n clk_b vss vdd}
 
@@ -410,7 +410,8 @@ set spine_x(vdd) [expr {$spine_x(vss) - $riser_space}]
 #-------------------------------------------------------------------------------
 # A net on lanes in more than one channel gets one metal3 riser through them,
 # at one of its own stubs, the p-side net on the left and its mirror on the
-# right. The clocks rise on the axis.
+# right. clk rises on the axis and clk_b on both sides of it, so both couple
+# alike to the two halves.
 set channels_of [dict create]
 for {set c 0} {$c <= $row_count} {incr c} {
     dict for {net i} $lane_of($c) {
@@ -433,14 +434,17 @@ proc riser_span {net} {
     set ys [lsort -integer $ys]
     return [list [lindex $ys 0] [lindex $ys end]]
 }
-set riser_x [dict create clk 0]
+set riser_x [dict create clk 0 clk_b {-220 220}]
 set done {}
 dict for {net chans} $channels_of {
     if {[llength $chans] < 2 || $net in $done} { continue }
     set other [mirror_net $net]
     lassign [riser_span $net] y1 y2
     if {[dict exists $riser_x $net]} {
-        lappend risers [list $net [dict get $riser_x $net] $y1 $y2]
+        foreach x [dict get $riser_x $net] {
+            if {![riser_free $x $y1 $y2]} { error "the riser of $net at [um $x] meets another" }
+            lappend risers [list $net $x $y1 $y2]
+        }
         lappend done $net
         continue
     }
@@ -493,7 +497,9 @@ for {set c 0} {$c <= $row_count} {incr c} {
         if {$supply in $supplies} {
             dict lappend spans $net $spine_x($supply) [expr {-$spine_x($supply)}]
         }
-        if {[dict exists $riser_x $net]} { dict lappend spans $net [dict get $riser_x $net] }
+        if {[dict exists $riser_x $net]} {
+            foreach x [dict get $riser_x $net] { dict lappend spans $net $x }
+        }
     }
     set lane_span($c) [dict create]
     dict for {net xs} $spans {
