@@ -120,9 +120,9 @@ proc mirror_net {net} {
 # stripes from the left, drains the odd ones. ring is the side the guard-ring
 # stubs leave on.
 set rows {}
-proc row {name ring left centre {axis_gap 0}} {
+proc row {name ring left centre} {
     global rows
-    lappend rows [dict create name $name ring $ring left $left centre $centre axis_gap $axis_gap]
+    lappend rows [dict create name $name ring $ring left $left centre $centre]
 }
 
 # Trim drivers. The wide pull-downs of bits 2 and 3 are split into parallel
@@ -263,7 +263,7 @@ for {set r 0} {$r < $row_count} {incr r} {
         set x [expr {$offset - $width / 2 + [dict get $info pitch] / 2}]
         lappend placed [list [lindex $d 0] $info $x 0 [lrange $d 7 9] [lindex $d 6]]
     }
-    set edge [expr {-$width / 2 - [dict get $spec axis_gap]}]
+    set edge [expr {-$width / 2}]
     set inner [expr {[llength $centre] ? [lindex $centre 0 1] : ""}]
     foreach d [lreverse [dict get $spec left]] {
         lassign $d name other type w l nf dir drain gate source
@@ -284,7 +284,6 @@ for {set r 0} {$r < $row_count} {incr r} {
         if {$h > $row_height($r)} { set row_height($r) $h }
     }
     if {-$edge > $half_width} { set half_width [expr {-$edge}] }
-    set row_half($r) [expr {-$edge}]
 }
 
 # Stubs {net x y dir} with y from the row's bottom, and ties {x1 y1 x2 y2}
