@@ -6,13 +6,13 @@
 * bit drivers, supplied from vref
 * PMOS n-wells sit at vref. At vdd the body effect leaves the PMOS nearly off at ss_cold.
 xp4   bot4  b4  vref  vref  sky130_fd_pr__pfet_01v8  w=6    l=0.15  m=8  ad=1.74   as=1.74   pd=12.58  ps=12.58   $ 1.2 V of gate drive saturates it at ss_cold, so sized on slew into the 1 pF seen by the MSB
-xn4   bot4  b4  vss   vss   sky130_fd_pr__nfet_01v8  w=2    l=0.15       ad=0.58   as=0.58   pd=4.58   ps=4.58  $ 1.8 V of gate drive against the PMOS's 1.2 V, so a narrow device settles the falling step
+xn4   bot4  b4  vss   vss   sky130_fd_pr__nfet_01v8  w=4    l=0.15       ad=1.16   as=1.16   pd=8.58   ps=8.58  $ settles the falling MSB to 0.1 LSB in 5.5 ns at ss and 125 C, where 2 um left 0.48 LSB
 xp3   bot3  b3  vref  vref  sky130_fd_pr__pfet_01v8  w=6    l=0.15  m=6  ad=1.74   as=1.74   pd=12.58  ps=12.58   $ slew into 0.75 pF at ss_cold
-xn3   bot3  b3  vss   vss   sky130_fd_pr__nfet_01v8  w=1.5  l=0.15       ad=0.435  as=0.435  pd=3.58   ps=3.58
+xn3   bot3  b3  vss   vss   sky130_fd_pr__nfet_01v8  w=3    l=0.15       ad=0.87   as=0.87   pd=6.58   ps=6.58
 xp2   bot2  b2  vref  vref  sky130_fd_pr__pfet_01v8  w=5    l=0.15  m=4  ad=1.45   as=1.45   pd=10.58  ps=10.58   $ slew into 0.44 pF at ss_cold
-xn2   bot2  b2  vss   vss   sky130_fd_pr__nfet_01v8  w=1    l=0.15       ad=0.29   as=0.29   pd=2.58   ps=2.58
+xn2   bot2  b2  vss   vss   sky130_fd_pr__nfet_01v8  w=2    l=0.15       ad=0.58   as=0.58   pd=4.58   ps=4.58
 xp1   bot1  b1  vref  vref  sky130_fd_pr__pfet_01v8  w=6    l=0.15  m=2  ad=1.74   as=1.74   pd=12.58  ps=12.58   $ slew into 0.23 pF at ss_cold
-xn1   bot1  b1  vss   vss   sky130_fd_pr__nfet_01v8  w=0.5  l=0.15       ad=0.145  as=0.145  pd=1.58   ps=1.58
+xn1   bot1  b1  vss   vss   sky130_fd_pr__nfet_01v8  w=1    l=0.15       ad=0.29   as=0.29   pd=2.58   ps=2.58
 xp0   bot0  b0  vref  vref  sky130_fd_pr__pfet_01v8  w=3    l=0.15  m=2  ad=0.87   as=0.87   pd=6.58   ps=6.58    $ slew into 0.12 pF at ss_cold
 xn0   bot0  b0  vss   vss   sky130_fd_pr__nfet_01v8  w=0.42 l=0.15       ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 

@@ -8,8 +8,9 @@ lofsartwin design notes
 ========================
 
 Each note gives a failure met while the first cut was built at the typical
-corner, its cause and its fix. Figures name the bench and corner that showed
-them.
+corner, or while the corners and the drawn comparator were closed, with its
+cause and its fix. Figures name the bench, the corner and the netlist that
+showed them.
 
 1 Sampling switch
 =================
@@ -44,6 +45,18 @@ them.
    sizing it from its small-signal on-resistance left 0.47 LSB at 6 ns. The
    PMOS widths were doubled (48 um on the MSB), which leaves 0.018 LSB in a
    scratch run and 0.063 LSB in dac_settling at ss_cold.
+
+2.2 Reference ringing at the other channel's decision
+   The return to 512 from code 480 draws about 4.65 pC from vref while the
+   other channel holds its sample. With half of ref_decap behind 1 Ohm, the
+   held channel still saw 0.213 LSB half a cycle later (dac_settling, tt,
+   vref 0.51 mV from its settled value), because the 1 nH feed and 1 nF ring
+   near 160 MHz with an impedance of about 1 Ohm. A lumped scan of the split
+   and the resistor, with that charge drawn from the same feed, brought the
+   late ring from 0.42 mV to a few microvolts with four fifths of the
+   capacitance behind 2 Ohm. ref_decap now has 0.2 nF direct and 0.8 nF
+   behind a 2 Ohm metal1 resistor, which leaves 0.044 LSB at tt and
+   0.212 LSB at ss_cold (dac_settling, schematic), without more area.
 
 3 String and tap trees
 ======================
@@ -140,3 +153,41 @@ them.
 6.4 vref ringing read high
    dac_settling read the vref ringing 15 to 25 % high with a 0.2 ns step. At
    0.1 ns it agrees within 1 % with a 0.05 ns step.
+
+6.5 DAC bench with whole channels too slow
+   With both whole channels (switches, clocked comparators, clock gates and
+   interface cells) on the string, dac_settling ran at about 1.3 CPU seconds
+   per simulated nanosecond with the sparse solver, 5959 equations and a
+   clock edge every half cycle, so its 550 ns would have taken over 10
+   minutes. KLU cut the factor time from 41 s to 9 s on the first 83 ns.
+   The bench now holds the moves that need the clocked comparators (about
+   250 ns), and tap_sweep sweeps every tap with the clock stopped, so only
+   the trees move.
+
+6.6 Single-ended residues read the ground feed
+   With vss fed through 0.5 Ohm and 1 nH, every top plate read against the
+   bench's ground moved with the ring of that feed. Single-ended residues read
+   0.5 to 1.3 LSB and changed threefold between reltol 1e-3 and 1e-4. The
+   comparator sees only the difference of its two plates, so both DAC benches
+   read each channel's difference, and vref against vss. The differential
+   figures of reltol 1e-3 and 1e-4 agree within 0.006 LSB (dac_settling, tt).
+
+6.7 Residue loop read zero
+   In ngspice's control language ``$name[k]`` indexes a list variable, so a
+   loop over plate names read every residue as zero, and ``if {$name} > x``
+   did not compare. The benches write ``{$name}[k]`` and copy a variable into
+   a vector before a comparison.
+
+6.8 Solver of the whole-converter run
+   KLU and ``xtrtol=7``, which restores the default trtol that ngspice cuts
+   to 1 for XSPICE devices, gave adc_dc the same sixteen codes at tt in
+   22.3 minutes of CPU against more than 32 minutes for the sparse solver,
+   both measured side by side on a loaded machine.
+
+6.9 Aborted transient passed silently
+   A threshold search whose transient stopped with "Timestep too small" read
+   the last point as a decision, because ngspice reports that abort on stderr
+   without the word error. The session now raises on an abort message and on
+   a last time point short of the stop time, and the two-channel bisection
+   raises on a decision list of the wrong length or a decision other than
+   0 or 1.
