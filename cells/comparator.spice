@@ -16,8 +16,8 @@ xm2     drain_n   inn       tail1     vss  sky130_fd_pr__nfet_01v8  w=8    l=0.4
 xm3     tail1     clk       vss       vss  sky130_fd_pr__nfet_01v8  w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  $ narrow tail keeps the pair in moderate inversion, I/gm about 84 mV at tt
 xm4     drain_p   clk       vdd       vdd  sky130_fd_pr__pfet_01v8  w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  $ resets the first-stage output well within the low half cycle
 xm5     drain_n   clk       vdd       vdd  sky130_fd_pr__pfet_01v8  w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  $ resets the first-stage output well within the low half cycle
-xc1     vss       drain_p   vss       vss  sky130_fd_pr__nfet_01v8  w=5    l=1.3  ad=1.45   as=1.45   pd=10.58 ps=10.58  $ gate capacitor, so the node tracks the trim units over process
-xc2     vss       drain_n   vss       vss  sky130_fd_pr__nfet_01v8  w=5    l=1.3  ad=1.45   as=1.45   pd=10.58 ps=10.58  $ gate capacitor, so the node tracks the trim units over process
+xc1     vss       drain_p   vss       vss  sky130_fd_pr__nfet_01v8  w=5    l=0.9  ad=1.45   as=1.45   pd=10.58 ps=10.58  $ gate capacitor, so the node tracks the trim units over process, less the 16 fF of drawn wiring
+xc2     vss       drain_n   vss       vss  sky130_fd_pr__nfet_01v8  w=5    l=0.9  ad=1.45   as=1.45   pd=10.58 ps=10.58  $ gate capacitor, so the node tracks the trim units over process, less the 16 fF of drawn wiring
 
 * second stage, regenerative latch
 xm6     tail2     clk_b     vdd       vdd  sky130_fd_pr__pfet_01v8  w=8    l=0.15 ad=2.32   as=2.32   pd=16.58 ps=16.58  $ second-stage tail, sets regeneration speed for 3 ns at ss_cold

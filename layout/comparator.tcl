@@ -157,7 +157,7 @@ foreach {k count} {3 8 2 4 1 2 0 1} {
     }
 }
 lappend left [list xdb1 xdb2 n $unit_w $unit_l 1 up vss vss vss]
-lappend left [list xc1  xc2  n 2.5 1.3  2 up vss drain_p vss]
+lappend left [list xc1  xc2  n 2.5 0.9  2 up vss drain_p vss]
 lappend left [list xm4  xm5  p 1   0.15 1 down drain_p clk vdd]
 row bank down $left {}
 

@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797809579
+timestamp 1797811218
 << checkpaint >>
 rect -1471 -1644 1471 1644
 << nwell >>
