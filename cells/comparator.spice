@@ -67,8 +67,8 @@ xgn0b   far_n0    sign_b    vdd       vdd  sky130_fd_pr__pfet_01v8  w=0.42 l=0.1
 xgn0c   far_n0    trim0     nand_n0   vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 xgn0d   nand_n0   sign_b    vss       vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 * trim bit 0, units
-xsp0_0  far_p0    drain_p   far_p0    vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.3  ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ 0.3 um length gives about 1 fF of gate, which sets the step against the node
-xsn0_0  far_n0    drain_n   far_n0    vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.3  ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ 0.3 um length gives about 1 fF of gate, which sets the step against the node
+xsp0_0  far_p0    drain_p   far_p0    vss  sky130_fd_pr__nfet_01v8  w=0.46 l=0.3  ad=0.1334 as=0.1334 pd=1.5   ps=1.5   $ 0.46 um width sets the step against the node, under 1 mV at ff_hot after extraction
+xsn0_0  far_n0    drain_n   far_n0    vss  sky130_fd_pr__nfet_01v8  w=0.46 l=0.3  ad=0.1334 as=0.1334 pd=1.5   ps=1.5   $ 0.46 um width sets the step against the node, under 1 mV at ff_hot after extraction
 
 * trim bit 1, drivers
 xgp1a   far_p1    trim1     vdd       vdd  sky130_fd_pr__pfet_01v8  w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
@@ -80,10 +80,10 @@ xgn1b   far_n1    sign_b    vdd       vdd  sky130_fd_pr__pfet_01v8  w=0.42 l=0.1
 xgn1c   far_n1    trim1     nand_n1   vss  sky130_fd_pr__nfet_01v8  w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
 xgn1d   nand_n1   sign_b    vss       vss  sky130_fd_pr__nfet_01v8  w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
 * trim bit 1, units
-xsp1_0  far_p1    drain_p   far_p1    vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.3  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-xsp1_1  far_p1    drain_p   far_p1    vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.3  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-xsn1_0  far_n1    drain_n   far_n1    vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.3  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-xsn1_1  far_n1    drain_n   far_n1    vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.3  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xsp1_0  far_p1    drain_p   far_p1    vss  sky130_fd_pr__nfet_01v8  w=0.46 l=0.3  ad=0.1334 as=0.1334 pd=1.5   ps=1.5 
+xsp1_1  far_p1    drain_p   far_p1    vss  sky130_fd_pr__nfet_01v8  w=0.46 l=0.3  ad=0.1334 as=0.1334 pd=1.5   ps=1.5 
+xsn1_0  far_n1    drain_n   far_n1    vss  sky130_fd_pr__nfet_01v8  w=0.46 l=0.3  ad=0.1334 as=0.1334 pd=1.5   ps=1.5 
+xsn1_1  far_n1    drain_n   far_n1    vss  sky130_fd_pr__nfet_01v8  w=0.46 l=0.3  ad=0.1334 as=0.1334 pd=1.5   ps=1.5 
 
 * trim bit 2, drivers
 xgp2a   far_p2    trim2     vdd       vdd  sky130_fd_pr__pfet_01v8  w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
@@ -95,14 +95,14 @@ xgn2b   far_n2    sign_b    vdd       vdd  sky130_fd_pr__pfet_01v8  w=0.42 l=0.1
 xgn2c   far_n2    trim2     nand_n2   vss  sky130_fd_pr__nfet_01v8  w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94  ps=3.94
 xgn2d   nand_n2   sign_b    vss       vss  sky130_fd_pr__nfet_01v8  w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94  ps=3.94
 * trim bit 2, units
-xsp2_0  far_p2    drain_p   far_p2    vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.3  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-xsp2_1  far_p2    drain_p   far_p2    vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.3  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-xsp2_2  far_p2    drain_p   far_p2    vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.3  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-xsp2_3  far_p2    drain_p   far_p2    vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.3  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-xsn2_0  far_n2    drain_n   far_n2    vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.3  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-xsn2_1  far_n2    drain_n   far_n2    vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.3  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-xsn2_2  far_n2    drain_n   far_n2    vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.3  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-xsn2_3  far_n2    drain_n   far_n2    vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.3  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xsp2_0  far_p2    drain_p   far_p2    vss  sky130_fd_pr__nfet_01v8  w=0.46 l=0.3  ad=0.1334 as=0.1334 pd=1.5   ps=1.5 
+xsp2_1  far_p2    drain_p   far_p2    vss  sky130_fd_pr__nfet_01v8  w=0.46 l=0.3  ad=0.1334 as=0.1334 pd=1.5   ps=1.5 
+xsp2_2  far_p2    drain_p   far_p2    vss  sky130_fd_pr__nfet_01v8  w=0.46 l=0.3  ad=0.1334 as=0.1334 pd=1.5   ps=1.5 
+xsp2_3  far_p2    drain_p   far_p2    vss  sky130_fd_pr__nfet_01v8  w=0.46 l=0.3  ad=0.1334 as=0.1334 pd=1.5   ps=1.5 
+xsn2_0  far_n2    drain_n   far_n2    vss  sky130_fd_pr__nfet_01v8  w=0.46 l=0.3  ad=0.1334 as=0.1334 pd=1.5   ps=1.5 
+xsn2_1  far_n2    drain_n   far_n2    vss  sky130_fd_pr__nfet_01v8  w=0.46 l=0.3  ad=0.1334 as=0.1334 pd=1.5   ps=1.5 
+xsn2_2  far_n2    drain_n   far_n2    vss  sky130_fd_pr__nfet_01v8  w=0.46 l=0.3  ad=0.1334 as=0.1334 pd=1.5   ps=1.5 
+xsn2_3  far_n2    drain_n   far_n2    vss  sky130_fd_pr__nfet_01v8  w=0.46 l=0.3  ad=0.1334 as=0.1334 pd=1.5   ps=1.5 
 
 * trim bit 3, drivers
 xgp3a   far_p3    trim3     vdd       vdd  sky130_fd_pr__pfet_01v8  w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
@@ -114,25 +114,25 @@ xgn3b   far_n3    sign_b    vdd       vdd  sky130_fd_pr__pfet_01v8  w=0.42 l=0.1
 xgn3c   far_n3    trim3     nand_n3   vss  sky130_fd_pr__nfet_01v8  w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3   ps=7.3
 xgn3d   nand_n3   sign_b    vss       vss  sky130_fd_pr__nfet_01v8  w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3   ps=7.3
 * trim bit 3, units
-xsp3_0  far_p3    drain_p   far_p3    vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.3  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-xsp3_1  far_p3    drain_p   far_p3    vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.3  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-xsp3_2  far_p3    drain_p   far_p3    vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.3  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-xsp3_3  far_p3    drain_p   far_p3    vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.3  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-xsp3_4  far_p3    drain_p   far_p3    vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.3  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-xsp3_5  far_p3    drain_p   far_p3    vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.3  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-xsp3_6  far_p3    drain_p   far_p3    vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.3  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-xsp3_7  far_p3    drain_p   far_p3    vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.3  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-xsn3_0  far_n3    drain_n   far_n3    vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.3  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-xsn3_1  far_n3    drain_n   far_n3    vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.3  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-xsn3_2  far_n3    drain_n   far_n3    vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.3  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-xsn3_3  far_n3    drain_n   far_n3    vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.3  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-xsn3_4  far_n3    drain_n   far_n3    vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.3  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-xsn3_5  far_n3    drain_n   far_n3    vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.3  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-xsn3_6  far_n3    drain_n   far_n3    vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.3  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-xsn3_7  far_n3    drain_n   far_n3    vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.3  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xsp3_0  far_p3    drain_p   far_p3    vss  sky130_fd_pr__nfet_01v8  w=0.46 l=0.3  ad=0.1334 as=0.1334 pd=1.5   ps=1.5 
+xsp3_1  far_p3    drain_p   far_p3    vss  sky130_fd_pr__nfet_01v8  w=0.46 l=0.3  ad=0.1334 as=0.1334 pd=1.5   ps=1.5 
+xsp3_2  far_p3    drain_p   far_p3    vss  sky130_fd_pr__nfet_01v8  w=0.46 l=0.3  ad=0.1334 as=0.1334 pd=1.5   ps=1.5 
+xsp3_3  far_p3    drain_p   far_p3    vss  sky130_fd_pr__nfet_01v8  w=0.46 l=0.3  ad=0.1334 as=0.1334 pd=1.5   ps=1.5 
+xsp3_4  far_p3    drain_p   far_p3    vss  sky130_fd_pr__nfet_01v8  w=0.46 l=0.3  ad=0.1334 as=0.1334 pd=1.5   ps=1.5 
+xsp3_5  far_p3    drain_p   far_p3    vss  sky130_fd_pr__nfet_01v8  w=0.46 l=0.3  ad=0.1334 as=0.1334 pd=1.5   ps=1.5 
+xsp3_6  far_p3    drain_p   far_p3    vss  sky130_fd_pr__nfet_01v8  w=0.46 l=0.3  ad=0.1334 as=0.1334 pd=1.5   ps=1.5 
+xsp3_7  far_p3    drain_p   far_p3    vss  sky130_fd_pr__nfet_01v8  w=0.46 l=0.3  ad=0.1334 as=0.1334 pd=1.5   ps=1.5 
+xsn3_0  far_n3    drain_n   far_n3    vss  sky130_fd_pr__nfet_01v8  w=0.46 l=0.3  ad=0.1334 as=0.1334 pd=1.5   ps=1.5 
+xsn3_1  far_n3    drain_n   far_n3    vss  sky130_fd_pr__nfet_01v8  w=0.46 l=0.3  ad=0.1334 as=0.1334 pd=1.5   ps=1.5 
+xsn3_2  far_n3    drain_n   far_n3    vss  sky130_fd_pr__nfet_01v8  w=0.46 l=0.3  ad=0.1334 as=0.1334 pd=1.5   ps=1.5 
+xsn3_3  far_n3    drain_n   far_n3    vss  sky130_fd_pr__nfet_01v8  w=0.46 l=0.3  ad=0.1334 as=0.1334 pd=1.5   ps=1.5 
+xsn3_4  far_n3    drain_n   far_n3    vss  sky130_fd_pr__nfet_01v8  w=0.46 l=0.3  ad=0.1334 as=0.1334 pd=1.5   ps=1.5 
+xsn3_5  far_n3    drain_n   far_n3    vss  sky130_fd_pr__nfet_01v8  w=0.46 l=0.3  ad=0.1334 as=0.1334 pd=1.5   ps=1.5 
+xsn3_6  far_n3    drain_n   far_n3    vss  sky130_fd_pr__nfet_01v8  w=0.46 l=0.3  ad=0.1334 as=0.1334 pd=1.5   ps=1.5 
+xsn3_7  far_n3    drain_n   far_n3    vss  sky130_fd_pr__nfet_01v8  w=0.46 l=0.3  ad=0.1334 as=0.1334 pd=1.5   ps=1.5 
 
 * bank-end dummies, held unselected
-xdp     vdd       drain_p   vdd       vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.3  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-xdn     vdd       drain_n   vdd       vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.3  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xdp     vdd       drain_p   vdd       vss  sky130_fd_pr__nfet_01v8  w=0.46 l=0.3  ad=0.1334 as=0.1334 pd=1.5   ps=1.5 
+xdn     vdd       drain_n   vdd       vss  sky130_fd_pr__nfet_01v8  w=0.46 l=0.3  ad=0.1334 as=0.1334 pd=1.5   ps=1.5 
 
 .ends comparator

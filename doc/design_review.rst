@@ -13,9 +13,11 @@ lofsartwin design review table
 The plan was reviewed before design by reviewers who had only the
 specification and the plan, and who worked concrete cases through it by
 reading and arithmetic. A second reading of the plan later added the cases
-R2-1 to R2-3. Each row gives the failing case, its severity, the fix and the
-run or test that covers it. A row whose cover is not built yet says so, and
-the missing part is listed in ``signoff/pending``.
+R2-1 to R2-3. After the first cut, a review of its netlists and of short
+benches rerun at ss_cold and ff_hot, and a review of the revised plan by
+arithmetic, added R3-1 to R3-14. Each row gives the failing case, its
+severity, the fix and the run or test that covers it. A row whose cover is not
+built yet says so, and the missing part is listed in ``signoff/pending``.
 
 2 Findings
 ==========
@@ -42,12 +44,15 @@ The findings and their cover are listed in the table below.
        gave no error.
      - Serious
      - Eight levels whose fine bits vary and whose decisions alternate.
-     - adc_dc. The planted fault that swaps two tree selects is not built yet.
+     - adc_dc. The planted fault swapped_tree_selects (levels 3 and 4 of
+       tap_tree) fails tap_settling with a 16.5 LSB step error at tt, and
+       was run once in adc_dc at tt outside CI (see R3-12).
    * - DR-3
      - Regular-threshold trees left a dead zone near 0.9 V at ss_cold.
      - Serious
      - Low-threshold transmission gates, every tap checked at ss_cold.
-     - dac_settling sweeps all 32 taps, run at tt and once at ss_cold.
+     - tap_sweep (row tap_settling) reaches every tap of every tree at
+       every corner, 0.194 LSB at ss_cold.
    * - DR-4
      - Top-plate parasitics gave a gain error that broke model agreement and
        clipped a full-scale sine.
@@ -67,7 +72,7 @@ The findings and their cover are listed in the table below.
        on 100 pF.
      - Serious
      - About 1 nF of MOS decoupling on vref and 200 pF on vdd.
-     - dac_settling prints the vref residue at a decision instant.
+     - dac_settling with the heaviest event, see R3-1.
    * - DR-7
      - The DAC reset at falling edge 11 destroyed the result that rising edge
        0 was to read.
@@ -115,20 +120,19 @@ The findings and their cover are listed in the table below.
      - Moderate
      - Bridge delays from the slow corner's timing, and a flow constraint of
        1.5 ns to every DAC and tree control.
-     - Not built yet (logic_flow). The co-simulation uses 1.0 ns plus a kit
-       cell until then.
+     - Superseded by R3-7. The flow (logic_flow) is not built yet.
    * - DR-15
      - A 10 fF comparator left no room for top-plate wiring at Cu = 100 fF.
      - Moderate
      - Cu = 125 fF with stated wire-load estimates.
-     - The cells carry marked wire estimates. The model's gain run is not
-       built yet.
+     - The cells carry marked wire estimates, and the drawn comparator's
+       extraction replaces its own (R3-9). The model's gain run is not built
+       yet.
    * - DR-16
      - The model bench and all runs need more CPU time than CI allows.
      - Moderate
      - Model budget of 20 minutes, CI aim of 30 minutes on 8 cores.
-     - The CPU time of each run is recorded in the closing note of each
-       piece of work.
+     - Superseded by R3-4.
    * - R2-1
      - Sampling skew between the channels is neither limited nor measured, so
        a 0.3 ns skew gives about 56.6 dB while every row passes.
@@ -150,3 +154,118 @@ The findings and their cover are listed in the table below.
      - Speed measured at mid trim and at both full-scale codes, each about
        its own threshold, slowest reported.
      - comparator_speed.
+   * - R3-1
+     - vref ringing was timed from the clock edge. The return to 512 from
+       480 draws about 4.65 pC when the controls reach the drivers, 5.5 to
+       7.8 ns before the other channel's decision, which leaves up to
+       0.38 LSB on the undamped feed.
+     - Serious
+     - Residues are timed from the control edge of the corner's logic
+       delay, and four fifths of ref_decap sit behind a 2 Ohm metal1
+       resistor, with vss fed like vdd and vref.
+     - dac_settling at every corner (heavy_event_residue_lsb 0.044 at tt,
+       0.165 at ss_cold, schematic DAC with the extracted comparator).
+   * - R3-2
+     - A drawn trim capacitor is 5 to 10 times one unit, and the first
+       cut's unit of a PMOS channel and floating junction lost half its
+       capacitance at ss_cold and merged in layout.
+     - Serious
+     - Each unit is a separate nfet gate capacitor of one geometry whose
+       source and drain are driven by the bit, with a dummy at each bank
+       end, and the node capacitor is a gate capacitor too.
+     - trim_step on the extracted comparator at every corner (0.55 to
+       0.86 mV), and in signoff/comparator.toml.
+   * - R3-3
+     - The three-sigma trim rule (2 x range at least 3 x sqrt(2) x sigma)
+       failed at ss_cold with 4.06 mV sigma and a 6.33 mV range.
+     - Serious
+     - Gate-capacitor units took the step ratio k from 2.07 to about 1.55,
+       and a larger input pair and second-stage inputs took the sigma to
+       3.4 mV. offset_sigma is at most 3.45 mV and trim_cover at least
+       2.121 x 3.45 = 7.32 mV.
+     - comparator_offset (30 seeds, row offset_sigma) and comparator_trim at
+       every corner (row trim_cover), on the extracted comparator, and
+       channel_offset at ss_cold (make channel-offset-cold).
+   * - R3-4
+     - The whole CI run did not fit 120 minutes on a 2-core machine.
+     - Serious
+     - KLU with the default XSPICE trtol in adc_dc, and the settling sweep
+       split from the clocked DAC bench. The CPU time of each bench is in
+       the README.
+     - The README's CPU table and the CI run of the closing note.
+   * - R3-5
+     - A full-scale change between two samples of one channel drove the
+       main switch's gate 2.04 to 2.23 V above its drain at turn-on, and
+       the discharge device reached 1.99 V at ss_cold.
+     - Serious
+     - See the switch row of the README. switch_sfdr drives track from the
+       channel's own buffer and adds a full-scale step in both directions to
+       the stress figure.
+     - switch_sfdr (project row switch_stress) at every corner.
+   * - R3-6
+     - The benches loaded blocks with ideal stand-ins (10 GOhm to vcm, an
+       ideal 10 fF comparator, ideal string and tree resistors).
+     - Serious
+     - dac_settling and tap_sweep hold two whole channels on the string and
+       decoupling, and switch_sfdr holds the real string, trees and
+       comparator.
+     - dac_settling, tap_sweep and switch_sfdr at every corner.
+   * - R3-7
+     - The co-simulation used 1.0 ns of logic delay at every corner, against
+       1.77 to 2.36 ns at ss_n40C_1v60 in a flow trial.
+     - Serious
+     - The bridge delay is 2.5 ns at ss_cold (the plan's budget), 1.05 ns at
+       tt and 0.68 ns at ff_hot, and the DAC benches use the same figures.
+     - adc_dc and dac_settling at ss_cold. The flow's own timing
+       (logic_flow) is not built yet.
+   * - R3-8
+     - An aborted transient and a short decision list passed silently.
+     - Serious
+     - The session raises on an abort and on a run that ends short, and the
+       bisection checks the count and values of its decisions.
+     - tests/test_spice.py (an aborted case in tests/cases) and
+       tests/test_trim.py.
+   * - R3-9
+     - The first drawn comparator routed every net on full-width tracks,
+       with 44 fF on each first-stage output and 9 fF from drain_p to
+       latch_n against 0.26 fF mirrored, so no trim step could be measured.
+     - Serious
+     - A mirrored layout by signal flow, about 20 fF on each first-stage
+       output, matched within 0.4 fF, and node capacitors shortened by the
+       drawn wiring.
+     - signoff/comparator.toml (DRC, LVS, trim_step) and every comparator
+       bench on the extracted cell.
+   * - R3-10
+     - Crossed corners: at ss, 125 C and 1.71 V the array's falling MSB was
+       0.48 LSB short at the decision.
+     - Serious
+     - The array's pull-down drivers are twice as wide.
+     - signoff/crossed.toml keeps the case (dac_settling at ss_hot_low).
+   * - R3-11
+     - The paired-trim tests checked only the difference, so returning the
+       channels swapped or searching A with B's decisions passed.
+     - Moderate
+     - The tests assert each channel's code and threshold (A at +4 and
+       2.80 mV, B at -15 and 2.50 mV for 0 and +13 mV), and the two-channel
+       bisection runs with unequal offsets in both orders. channel_offset
+       prints the range-end flags and measures the final pair side by side.
+     - tests/test_trim.py, channel_offset.
+   * - R3-12
+     - A fault in the fine DAC is caught only by the 22-minute whole
+       converter run at every corner.
+     - Moderate
+     - The planted swap of two tree selects is aimed at tap_sweep.
+     - The fault swapped_tree_selects (tap_settling). Run once in adc_dc at
+       tt outside CI, see the README.
+   * - R3-13
+     - A layout slip in the comparator could pass unseen.
+     - Moderate
+     - A planted open trim unit in the .mag text.
+     - The fault trim_unit_open, caught by LVS in signoff/comparator.toml.
+   * - R3-14
+     - Stale size comments (boot capacitor, input pair, latch division) and
+       1 fF latch wire estimates.
+     - Minor
+     - Comments corrected, latch estimates replaced by the drawn cell's
+       extraction.
+     - Read in cells/bootstrap_switch.spice and cells/comparator.spice.

@@ -148,7 +148,7 @@ row trim_pmos up $left [list [list xm25 - p 0.84 $gate_l 1 down sign_b trim4 vdd
 
 # Trim bank with its node capacitor and reset. The held-off unit ends the bank
 # outside and a tied dummy inside, next to the node capacitor.
-set unit_w 0.42
+set unit_w 0.46
 set unit_l 0.3
 set left [list [list xdp xdn n $unit_w $unit_l 1 up vdd drain_p vdd]]
 foreach {k count} {3 8 2 4 1 2 0 1} {

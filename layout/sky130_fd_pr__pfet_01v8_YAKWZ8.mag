@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797811218
+timestamp 1797811727
 << checkpaint >>
 rect -1471 -1528 1471 1528
 << nwell >>
