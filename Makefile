@@ -10,7 +10,7 @@ PYTHON ?= python3
 
 export TMPDIR := /tmp
 
-.PHONY: all cosim synth python test dc channel-offset-cold clean
+.PHONY: all cosim synth python test dc channel-offset-cold layout clean
 
 all: cosim synth python
 
@@ -65,6 +65,17 @@ test: all
 dc: all
 	signoff sim signoff/lofsartwin.toml adc_dc --corner tt
 	@grep '^level' $(BUILD)/signoff/lofsartwin.sim.adc_dc/spec/adc_dc/tt/run.log
+
+# ------------------------------------------------------------------------------
+# Comparator layout and its picture
+# ------------------------------------------------------------------------------
+# The script rewrites every .mag in layout/, and signoff extract writes the GDS
+# that the picture is taken from.
+
+layout:
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/comparator.tcl < /dev/null
+	signoff extract signoff/comparator.toml comparator
+	klayout -zz -r doc/layout_picture.py -rd gds=$(BUILD)/extracted/comparator.gds -rd png=doc/comparator_layout.png
 
 # channel offset at ss_cold, the ten seeds of the channel_offset row
 channel-offset-cold: all
