@@ -83,7 +83,7 @@ bword  word  0  v = 512*u(v(data9)-{vdd/2}) + 256*u(v(data8)-{vdd/2}) + 128*u(v(
 * Control
 *-------------------------------------------------------------------------------
 * KLU and the default trtol for the co-simulated logic, which ngspice would
-* otherwise cut to 1, give the same sixteen codes in about two thirds of the CPU
+* otherwise cut to 1, gave the same sixteen codes in less than half the CPU
 * time at tt.
 .option klu xtrtol=7
 

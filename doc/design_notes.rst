@@ -181,8 +181,8 @@ showed them.
 6.8 Solver of the whole-converter run
    KLU and ``xtrtol=7``, which restores the default trtol that ngspice cuts
    to 1 for XSPICE devices, gave adc_dc the same sixteen codes at tt in
-   22.3 minutes of CPU against more than 32 minutes for the sparse solver,
-   both measured side by side on a loaded machine.
+   22.3 minutes of CPU against 48.6 minutes for the sparse solver, both on
+   the landed netlist and on the same loaded machine.
 
 6.9 Aborted transient passed silently
    A threshold search whose transient stopped with "Timestep too small" read
