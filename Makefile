@@ -79,7 +79,7 @@ layout:
 
 # channel offset at ss_cold, the ten seeds of the channel_offset row
 channel-offset-cold: all
-	signoff sim signoff/lofsartwin.toml channel_offset --corner ss_cold
+	signoff sim signoff/lofsartwin.toml channel_offset --corner ss_cold --out $(BUILD)/signoff/channel_offset_cold
 
 clean:
 	rm -rf $(BUILD)
