@@ -58,6 +58,13 @@ showed them.
    behind a 2 Ohm metal1 resistor, which leaves 0.044 LSB at tt and
    0.212 LSB at ss_cold (dac_settling, schematic), without more area.
 
+2.3 Falling MSB at the hot slow crossing
+   At ss, 1.71 V and 125 C, a crossing of the locked corners, the falling MSB
+   of the array was 0.48 LSB short at the decision (dac_settling, schematic),
+   because the 2 um pull-down loses mobility when hot and gets 5.6 ns after the
+   slow logic's 2.5 ns. Twice the pull-down width on bits 1 to 4 leaves
+   0.035 LSB there, and the case stays in signoff/crossed.toml.
+
 3 String and tap trees
 ======================
 
@@ -108,6 +115,49 @@ showed them.
    The transient that finds the integration operating point stopped with
    "timestep too small" while 1 GH hold inductors sat on the first-stage
    outputs. They are 1 nH in the transient and altered to 1 GH before .noise.
+
+4.6 Step ratio between the corners
+   The trim step at ff_hot was 2.07 times the step at ss_cold, so the range
+   at ss_cold could not cover three sigma of the pair. The MIM node capacitor
+   moves about 11.5 % with the capacitor corner while MOS units do not, and
+   the PMOS unit lost half its capacitance at -40 C once drain_p fell to
+   vdd/2. The node capacitor and every unit are now nfet gate capacitors, the
+   units driven at source and drain by their bit, which took the ratio to
+   1.55 (comparator_trim, schematic). Low-threshold units gave 1.53 and were
+   not kept.
+
+4.7 Bit 3 light
+   With minimum NAND pull-downs the kickback of the falling first-stage
+   output lifted the far node of the eight bit-3 units, and that bit weighed
+   15 % less than eight units. The pull-downs now widen with the bank (0.42 um
+   times 2 to the bit).
+
+4.8 Offset sigma against the three-sigma rule
+   The rule asks for a trim range of at least 2.121 times one comparator's
+   offset sigma at every corner. The attempts, with the 30-seed sigma, the
+   range at ss_cold and the step at ff_hot, were:
+
+   ========================================  =======  =======  =======
+   Comparator                                Sigma    Range    Step
+   ========================================  =======  =======  =======
+   first cut, schematic                      4.73 mV  6.33 mV  0.87 mV
+   gate-capacitor units, schematic           4.74 mV  6.49 mV  0.73 mV
+   input pair 8/0.4 um, schematic            3.56 mV  7.53 mV  0.83 mV
+   and xm11, xm12 8/0.3 um, schematic        3.37 mV  7.45 mV  0.82 mV
+   drawn, extracted                          3.40 mV  6.57 mV  0.73 mV
+   node capacitors 0.9 um, extracted         3.85 mV  7.74 mV  0.86 mV
+   units 0.46 um wide, extracted             3.85 mV  8.50 mV  0.94 mV
+   ========================================  =======  =======  =======
+
+   The pair's area costs input capacitance (16.3 fF while evaluating against
+   10.2 fF, about 0.66 LSB more gain error at the largest DC level). The
+   drawn wiring added about 16 fF to each first-stage output and cut the
+   range by 16 %, so the node capacitors were shortened by that amount.
+   Each extracted finger draws its own mismatch, so the 30 seeds give
+   another sample of the same sigma on every drawn version, and the
+   estimate itself is uncertain by about 13 %. The rows hold the rule as a
+   pair, sigma at most 3.93 mV and range at least 2.121 x 3.93 = 8.34 mV,
+   with about 2 % of margin on each.
 
 5 Logic and co-simulation
 =========================
@@ -184,10 +234,45 @@ showed them.
    22.3 minutes of CPU against 48.6 minutes for the sparse solver, both on
    the landed netlist and on the same loaded machine.
 
-6.9 Aborted transient passed silently
+6.9 Power bench on the drawn comparator
+   With the extracted comparator and the new switch, adc_power took 40.2
+   minutes of CPU with the sparse solver, near its 50-minute time-out. KLU
+   gave the same 0.600 mW (vdd 0.4206 mW, vref 0.1796 mW) in 12.5 minutes.
+   A 100 ps step cap on adc_dc, tried for the same reason, saved 38 % but
+   moved one code by one LSB, so adc_dc keeps its 50 ps cap.
+
+6.10 Aborted transient passed silently
    A threshold search whose transient stopped with "Timestep too small" read
    the last point as a decision, because ngspice reports that abort on stderr
    without the word error. The session now raises on an abort message and on
    a last time point short of the stop time, and the two-channel bisection
    raises on a decision list of the wrong length or a decision other than
    0 or 1.
+
+7 Comparator layout
+===================
+
+7.1 Wiring on full-width tracks
+   The first drawing routed every net on horizontal tracks across the cell,
+   which put 44 fF on each first-stage output, 24 fF on each latch node and
+   9 fF from drain_p to latch_n against 0.26 fF on the mirrored side. No trim
+   step could be measured on the extraction. The redraw places each row by
+   signal flow with lanes listed by hand, and leaves about 20 fF on each
+   first-stage output, matched within 0.4 fF, and 0.002 fF across.
+
+7.2 Gate contacts on both sides
+   At 0.15 um and more than one finger the kit's generator puts gate
+   contacts on alternate sides, and joining them shorted clk_b and tail2 to
+   vdd. Wide minimum-length devices are drawn as parallel single fingers,
+   which LVS merges, and the script stops if a gate contact lands on the
+   diffusion side.
+
+7.3 Supply beside the first-stage outputs
+   A vdd lane and ring stubs beside the drain lanes gave 9.4 fF from drain_p
+   to vdd. Sources on the body net are now tied to their guard rings, with
+   one ring stub for each run of rings, routed to the quiet channel.
+
+7.4 Metal1 spacing at the bank's end
+   Units of 0.32, 0.33 or 0.34 um length left two via pads 0.06 um apart
+   where the bank meets the node capacitor (m1.2 in both decks). The units
+   grow in width instead (0.46 um), which keeps the row's pitch.
