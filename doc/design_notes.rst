@@ -20,8 +20,8 @@ showed them.
    turn-off, because it conducts only once its source is a threshold below vdd
    while the boosted gate still sits near vin + vdd. A low-threshold device
    4 um wide and a boot capacitor cut from 208 fF to 103 fF bring it to 1.88 V
-   at tt (switch_sfdr). At ss_cold it still reaches about 2.05 V in a scratch
-   run, so the row switch_stress stays open there.
+   at tt (switch_sfdr). At ss_cold it still reached about 2.05 V, which 1.6
+   closes.
 
 1.2 Main switch gate to drain at turn-on
    The full boost arrived while the top plate still held the previous sample,
@@ -36,6 +36,36 @@ showed them.
    The first frame started from top plates at 0.09 V out of the operating
    point and showed 2.08 V. The bench now starts the top plates at the common
    mode with an initial condition.
+
+1.5 Boost outran the top plate on a full-scale step
+   With the boot capacitor's bottom plate pulled to vin at once, the gate
+   reached vin plus the boost within 0.4 ns while the top plate still held
+   the previous sample, and a full-scale step between two samples gave xmain
+   2.04 to 2.23 V from gate to drain. The 1 MHz sine of switch_sfdr never
+   moves that far between samples, so the row did not see it. xin is now a
+   long weak device (0.42/4 um) that brings the bottom plate to vin over 10
+   to 17 ns, and the top plate, with a time constant near 2 ns, follows
+   first. switch_sfdr now adds full-scale steps in both directions, and the
+   worst stress is 1.922 V at ff_hot (schematic).
+
+1.6 Discharge in two steps
+   The low-threshold discharge device from gate to track still reached
+   1.99 V at ss_cold, because it conducts only once track has fallen by its
+   threshold while the gate is fully boosted. A native cascode now sits over
+   a 1.8 V device, and follows the discharge node down as soon as the lower
+   device conducts, so neither holds more than about 1.42 V.
+
+1.7 Bench driver stronger than the channel's
+   switch_sfdr drove track from a buf_4, whose edge overshot vdd at ff_hot,
+   while the channel drives both switches from one buf_2 and a 20 fF wire
+   estimate. With the channel's driver and the real string, trees and
+   comparator, SFDR at ss_cold is 91.9 dB instead of 105.6 dB.
+
+1.8 Stress at the fast cold crossing, open
+   At ff, 1.71 V and -40 C, a crossing of the locked corners, switch_sfdr
+   reads 2.171 V gate to source and gate to drain, against 1.921 V at ff_hot
+   and 1.835 V at tt (schematic). The device and the phase have not been
+   traced yet, and the case stays as a row in signoff/crossed.toml.
 
 2 Capacitor array
 =================
@@ -55,8 +85,9 @@ showed them.
    and the resistor, with that charge drawn from the same feed, brought the
    late ring from 0.42 mV to a few microvolts with four fifths of the
    capacitance behind 2 Ohm. ref_decap now has 0.2 nF direct and 0.8 nF
-   behind a 2 Ohm metal1 resistor, which leaves 0.044 LSB at tt and
-   0.212 LSB at ss_cold (dac_settling, schematic), without more area.
+   behind a 2 Ohm metal1 resistor, which leaves 0.023 LSB at tt and
+   0.203 LSB at ss_cold (dac_settling, schematic arrays with the extracted
+   comparator), without more area.
 
 2.3 Falling MSB at the hot slow crossing
    At ss, 1.71 V and 125 C, a crossing of the locked corners, the falling MSB

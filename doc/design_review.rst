@@ -15,7 +15,7 @@ specification and the plan, and who worked concrete cases through it by
 reading and arithmetic. A second reading of the plan later added the cases
 R2-1 to R2-3. After the first cut, a review of its netlists and of short
 benches rerun at ss_cold and ff_hot, and a review of the revised plan by
-arithmetic, added R3-1 to R3-14. Each row gives the failing case, its
+arithmetic, added R3-1 to R3-15. Each row gives the failing case, its
 severity, the fix and the run or test that covers it. A row whose cover is not
 built yet says so, and the missing part is listed in ``signoff/pending``.
 
@@ -163,8 +163,8 @@ The findings and their cover are listed in the table below.
      - Residues are timed from the control edge of the corner's logic
        delay, and four fifths of ref_decap sit behind a 2 Ohm metal1
        resistor, with vss fed like vdd and vref.
-     - dac_settling at every corner (heavy_event_residue_lsb 0.044 at tt,
-       0.165 at ss_cold, schematic DAC with the extracted comparator).
+     - dac_settling at every corner (heavy_event_residue_lsb 0.023 at tt,
+       0.203 at ss_cold, schematic DAC with the extracted comparator).
    * - R3-2
      - A drawn trim capacitor is 5 to 10 times one unit, and the first
        cut's unit of a PMOS channel and floating junction lost half its
@@ -173,16 +173,17 @@ The findings and their cover are listed in the table below.
      - Each unit is a separate nfet gate capacitor of one geometry whose
        source and drain are driven by the bit, with a dummy at each bank
        end, and the node capacitor is a gate capacitor too.
-     - trim_step on the extracted comparator at every corner (0.55 to
-       0.86 mV), and in signoff/comparator.toml.
+     - trim_step on the extracted comparator at every corner (0.61 to
+       0.94 mV), and in signoff/comparator.toml.
    * - R3-3
      - The three-sigma trim rule (2 x range at least 3 x sqrt(2) x sigma)
        failed at ss_cold with 4.06 mV sigma and a 6.33 mV range.
      - Serious
      - Gate-capacitor units took the step ratio k from 2.07 to about 1.55,
-       and a larger input pair and second-stage inputs took the sigma to
-       3.4 mV. offset_sigma is at most 3.45 mV and trim_cover at least
-       2.121 x 3.45 = 7.32 mV.
+       and a larger input pair and second-stage inputs took the sigma from
+       4.7 to 3.4 mV on the schematic (3.85 mV on the drawn cell's seeds).
+       offset_sigma is at most 3.93 mV and trim_cover at least
+       2.121 x 3.93 = 8.34 mV, so the rows hold the rule together.
      - comparator_offset (30 seeds, row offset_sigma) and comparator_trim at
        every corner (row trim_cover), on the extracted comparator, and
        channel_offset at ss_cold (make channel-offset-cold).
@@ -198,10 +199,13 @@ The findings and their cover are listed in the table below.
        main switch's gate 2.04 to 2.23 V above its drain at turn-on, and
        the discharge device reached 1.99 V at ss_cold.
      - Serious
-     - See the switch row of the README. switch_sfdr drives track from the
-       channel's own buffer and adds a full-scale step in both directions to
-       the stress figure.
-     - switch_sfdr (project row switch_stress) at every corner.
+     - A long weak xin ramps the boost over 10 to 17 ns, so the top plate
+       follows vin first, and the gate discharges through a native cascode
+       over a 1.8 V device. switch_sfdr drives track from the channel's own
+       buffer and adds a full-scale step in both directions to the stress
+       figure.
+     - switch_sfdr at every corner: switch_stress 1.922 V at ff_hot,
+       switch_sfdr 91.9 dB at ss_cold (schematic).
    * - R3-6
      - The benches loaded blocks with ideal stand-ins (10 GOhm to vcm, an
        ideal 10 fF comparator, ideal string and tree resistors).
@@ -231,8 +235,8 @@ The findings and their cover are listed in the table below.
        latch_n against 0.26 fF mirrored, so no trim step could be measured.
      - Serious
      - A mirrored layout by signal flow, about 20 fF on each first-stage
-       output, matched within 0.4 fF, and node capacitors shortened by the
-       drawn wiring.
+       output, matched within 0.4 fF, node capacitors shortened by the drawn
+       wiring, and units 0.46 um wide.
      - signoff/comparator.toml (DRC, LVS, trim_step) and every comparator
        bench on the extracted cell.
    * - R3-10
@@ -241,6 +245,13 @@ The findings and their cover are listed in the table below.
      - Serious
      - The array's pull-down drivers are twice as wide.
      - signoff/crossed.toml keeps the case (dac_settling at ss_hot_low).
+   * - R3-15
+     - Crossed corners: at ff, -40 C and 1.71 V the sampling switch reaches
+       2.171 V gate to source.
+     - Serious
+     - Not mended yet.
+     - signoff/crossed.toml keeps the case (switch_stress at ff_cold_low),
+       listed in ``signoff/pending``.
    * - R3-11
      - The paired-trim tests checked only the difference, so returning the
        channels swapped or searching A with B's decisions passed.

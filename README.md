@@ -76,43 +76,85 @@ The ports of the top cell are listed below.
 
 ## 3 Results
 
-Every figure below comes from the named bench at the named corner on
-schematic transistors (no block is drawn yet), in the `signoff run` of
-`.ci/run` on a clean clone. `signoff/pending` lists every row that is not met
-or not built.
-
-The results are listed below. The comparator figures are the worst over
-each corner at both ends of the temperature range, and the channel figures the
-worst of ten fixed-seed mismatch samples at tt.
+The results are listed in the table below. Each figure names the bench, the
+corner and the netlist that gave it, from `signoff sim` runs of commit 2eadd14
+one bench at a time (adc_power of commit bf31fca, which changes only its
+solver). The comparator is the extracted layout in
+every bench that holds it, and every other block is schematic transistors with
+wire-load estimates. Comparator figures are the worst of both ends of the
+temperature range at each corner, and mismatch figures come from fixed seeds
+at tt. `signoff/pending` lists every row that is not met or not built.
 
 | Row | Limit | Figure | Run (bench, corner, netlist) |
 |---|---|---|---|
-| convert_typical | at most 4 LSB | 2 LSB | adc_dc, tt, schematic with co-simulated logic |
-| dc_codes | at most 4 LSB | 2 LSB at tt, ss_cold and ff_hot | adc_dc, each corner, schematic with co-simulated logic |
-| power | at most 0.8 mW | 0.616 mW (vdd 0.437, vref 0.179) | adc_power, tt, schematic with synthesised logic |
-| comparator_noise | at most 0.6 mV | 0.302 mV, .noise estimate | comparator_noise, ff_hot at 125 C, schematic |
-| comparator_noise_stretch | at most 0.4 mV | 0.302 mV, .noise estimate | comparator_noise, ff_hot at 125 C, schematic |
-| comparator_resolve | at most 3 ns | 2.42 ns | comparator_speed, ss_cold at 125 C, schematic |
-| trim_step | at most 1 mV | 0.87 mV | comparator_trim, ff_hot, schematic |
-| trim_range (stretch) | at least 15 mV | 6.33 mV | comparator_trim, ss_cold, schematic |
-| channel_offset | at most 1 mV | 0.217 mV | channel_offset, tt, ten samples, schematic |
-| channel_offset_untrimmed | printed | 0.61 to 15.7 mV | channel_offset, tt, ten samples, schematic |
-| switch_sfdr | at least 68 dB | 96.85 dB | switch_sfdr, ff_hot, schematic |
-| switch_stress (project) | at most 1.95 V | 2.044 V, not met | switch_sfdr, ss_cold, schematic |
-| dac_settling (project) | at most 0.25 LSB | 0.135 LSB | dac_settling, ff_hot, schematic |
+| convert_typical | at most 4 LSB | 3 LSB, both channels | adc_dc, tt, schematic with the extracted comparator and co-simulated logic |
+| dc_codes | at most 4 LSB | 3 LSB at tt and ff_hot, 2 LSB at ss_cold | adc_dc, each corner, as above |
+| power | at most 0.8 mW | 0.600 mW (vdd 0.421, vref 0.180) | adc_power, tt, schematic with the extracted comparator and synthesised logic |
+| comparator_noise | at most 0.6 mV | 0.295 mV, .noise estimate | comparator_noise, ff_hot at 125 C, extracted |
+| comparator_noise_stretch | at most 0.4 mV | 0.295 mV, .noise estimate | comparator_noise, ff_hot at 125 C, extracted |
+| comparator_resolve | at most 3 ns | 2.43 ns | comparator_speed, ss_cold at 125 C, extracted |
+| trim_step | at most 1 mV | 0.94 mV (0.76 at tt, 0.61 at ss_cold) | comparator_trim, ff_hot, extracted |
+| trim_range (stretch) | at least 15 mV | 8.50 mV, not met | comparator_trim, ss_cold, extracted |
+| trim_cover (project) | at least 8.34 mV | 8.50 mV (10.70 at tt, 13.16 at ff_hot) | comparator_trim, ss_cold, extracted |
+| offset_sigma (project) | at most 3.93 mV | 3.85 mV | comparator_offset, tt, 30 seeds, extracted |
+| channel_offset | at most 1 mV | 0.059 to 0.340 mV | channel_offset, tt, ten seeds, schematic with the extracted comparator |
+| channel_offset_untrimmed | printed | 0.049 to 4.52 mV | channel_offset, tt, ten seeds, as above |
+| switch_sfdr | at least 68 dB | 91.9 dB (102.8 at tt, 95.6 at ff_hot) | switch_sfdr, ss_cold, schematic with the extracted comparator |
+| switch_stress (project) | at most 1.95 V | 1.922 V (1.835 at tt, 1.757 at ss_cold) | switch_sfdr with full-scale steps, ff_hot, as above |
+| dac_settling (project) | at most 0.25 LSB | 0.204 LSB (0.039 at tt, 0.042 at ff_hot) | dac_settling, ss_cold, schematic with the extracted comparator |
+| tap_settling (project) | at most 0.25 LSB | 0.198 LSB (0.045 at tt, 0.072 at ff_hot) | tap_sweep, ss_cold, as above |
 | model_sndr, model_agreement | | not built | |
 | logic_bench, logic_reset, logic_routing, logic_slack_slow, logic_slack_fast | | not built | |
 
-The first data_valid of adc_dc comes at 368 ns, with the first word of channel
-B's first complete frame (366.7 ns plus the output delay), at every corner.
+The first data_valid of adc_dc comes at 368.0 ns (tt), 369.5 ns (ss_cold) and
+367.6 ns (ff_hot), with the first word of channel B's first complete frame
+(366.7 ns plus the output delay). channel_offset at ss_cold
+(`make channel-offset-cold`, the same ten seeds) gives 0.008 to 0.231 mV after
+the paired trim and 0.098 to 4.49 mV before it, with no channel at the end of
+its range.
+
+Crossed corners were run once outside CI on each block's shortest bench, with
+the corners below (process, supply, temperature, passives). A case that
+failed was mended and stays as a row in `signoff/crossed.toml`. The DAC
+benches ran on commit 215ab2c, before the array's pull-downs were widened and
+the comparator was drawn, the comparator benches on the schematic comparator
+of commit ada577e, and switch_sfdr on commit 2eadd14.
+
+| Corner | Bench and figure | Result |
+|---|---|---|
+| ss, 1.71 V, 125 C | dac_settling | 0.477 LSB before the array's pull-downs were widened, 0.201 LSB after (signoff/crossed.toml, commit 2eadd14) |
+| ss, 1.71 V, 125 C | tap_sweep | 0.193 LSB |
+| ff, 1.71 V, -40 C | dac_settling, tap_sweep | 0.178 LSB, 0.045 LSB |
+| ff, 1.89 V, 125 C, high R and C | dac_settling, tap_sweep | 0.028 LSB, 0.075 LSB |
+| ss, 1.71 V, -40 C, low R and C | dac_settling, tap_sweep | 0.207 LSB, 0.079 LSB |
+| all four | comparator_trim, comparator_speed | step at most 0.83 mV, range at least 7.45 mV, decision at most 2.09 ns |
+| ss, 1.71 V, 125 C; ss, 1.71 V, -40 C, low R and C; ff, 1.89 V, 125 C, high R and C | switch_sfdr | stress 1.741, 1.758 and 1.921 V, SFDR 84.2, 84.3 and 93.8 dB |
+| ff, 1.71 V, -40 C | switch_sfdr | stress 2.171 V, not met (SFDR 106.0 dB), kept in signoff/crossed.toml and listed in signoff/pending |
+
+The CPU time of each bench, single core, is listed below. They were measured
+under a load of five to eight processes on eight cores, which raises them.
+
+| Bench | Runs in CI | CPU per run |
+|---|---|---|
+| adc_dc | 3 | 26.3 min (three corners side by side, commit 2eadd14) |
+| adc_power | 1 | 12.5 min |
+| channel_offset | 10 samples | 8.1 min a sample under a load of up to 20, 4.2 min under a load of five |
+| comparator_offset | 30 samples | 6 s a sample |
+| comparator_noise | 3 | 5 s for both temperatures |
+| comparator_speed | 3 | 1.6 min for both temperatures |
+| comparator_trim | 3, and 3 in `signoff/comparator.toml` | 1.3 min |
+| dac_settling | 3, and 1 in `signoff/crossed.toml` | 3.4 to 4.1 min |
+| tap_sweep | 3, and 3 for the planted fault | 2.8 to 3.8 min |
+| switch_sfdr | 3 | 4.0 min |
+| `signoff/comparator.toml` DRC, LVS, extraction and fault | 1 | about 1 min |
 
 ## 4 Use
 
 The project needs the machine's ngspice 45 (with libngspice and vlnggen),
-Verilator, Yosys with read_slang, Python 3 with numpy, the sky130A kit under
-`$PDK_ROOT`, and `signoff`, the sign-off command that judges every row. Only a
-run that ends in SIGNOFF PASS is signed off; SIGNOFF OPEN means that what
-failed is on the pending list.
+Verilator, Yosys with read_slang, Magic, netgen and KLayout, Python 3 with
+numpy, the sky130A kit under `$PDK_ROOT`, and `signoff`, the sign-off command
+that judges every row. Only a run that ends in SIGNOFF PASS is signed off;
+SIGNOFF OPEN means that what failed is on the pending list.
 
 On a fresh machine, the first command below converts the eight DC levels in
 both channels at tt on transistors and prints the codes and errors, and the
@@ -122,18 +164,44 @@ second builds everything and passes the tests.
     make test
 
 `.ci/run` builds everything from source, runs `make test`, prints the pending
-list and then runs `signoff run` on every configuration in `signoff/`.
+list and then runs `signoff run` on every configuration in `signoff/`:
+`lofsartwin.toml` (every row of the specification, kind models),
+`comparator.toml` (the drawn comparator's DRC, LVS and trim step, kind analog)
+and `crossed.toml` (the crossed corner kept as a row).
 
-## 5 Files
+Two records run outside CI as make targets. `make channel-offset-cold` runs
+channel_offset at ss_cold with the ten seeds of the row, and `make layout`
+redraws the comparator.
+
+## 5 Layout
+
+The comparator is drawn in Magic by `layout/comparator.tcl` from the kit's
+device generators. The script writes `layout/comparator.mag` and the device
+cells `layout/sky130_fd_pr__*.mag`, which are committed as text and read by
+the sign-off, and `make layout` also writes the picture
+`doc/comparator_layout.png` through `doc/layout_picture.py`. The cell is
+mirrored about its vertical axis: the input pair is a common centroid of eight
+segments with dummies at both ends, and each first-stage output has its own
+reset, node capacitor, trim bank and second-stage input in mirrored places.
+Each trim unit is a separate nfet gate capacitor of one geometry, with a held
+unit and a tied dummy at the ends of each bank. The extraction holds about
+20 fF of wiring on each first-stage output, matched within 0.4 fF, and the
+node capacitors are shorter than the first cut's by that amount.
+
+![Comparator layout](doc/comparator_layout.png)
+
+## 6 Files
 
 The files are arranged as below.
 
 | Path | Contents |
 |---|---|
 | cells/ | leaf cells (bootstrap_switch, cdac, ladder, tap_tree, comparator, ref_decap, vdd_decap) and the parents channel and lofsartwin |
+| layout/ | the comparator's layout script and the .mag text it writes |
 | rtl/ | sar_channel, sequencer, lofsartwin_logic and the co-simulation wrapper |
 | benches/ | ngspice decks and the search scripts of the rows |
 | flow/ | logic synthesis to sky130_fd_sc_hd and its SPICE netlist writer |
 | python/lofsartwin/ | FFT measurement, ngspice session and trim search |
-| signoff/ | sign-off configuration, the specification's limits and the pending list |
-| doc/ | design review table and design notes |
+| signoff/ | sign-off configurations, the specification's limits and the pending list |
+| tests/ | tests of the measurement code, their cases and the planted faults |
+| doc/ | design review table, design notes and the layout picture |
