@@ -113,6 +113,10 @@ xvdd_decap  vdd   vss  vdd_decap
 * to its CPU budget.
 .option klu method=gear bypass=1
 
+* With bypass the operating point can settle on a false state (vdd at 1.59 V
+* and 0.24 A at ff and -40 C, 1.71 V), so the supplies and track are set.
+.nodeset v(vdd)={vdd} v(vss)=0 v(vref)={vref} v(track)=0
+
 *-------------------------------------------------------------------------------
 * Control
 *-------------------------------------------------------------------------------
@@ -140,6 +144,11 @@ set sine_plot = "$curplot"
 let last = time[length(time) - 1]
 if last < 13.05u
   echo "switch_sfdr: sine record stopped at $&last s"
+  quit 1
+end
+let supply_error = abs(v(vdd)[0] - v(vss)[0] - @vvdd[dc])
+if supply_error > 10m
+  echo "switch_sfdr: false operating point, supply off by $&supply_error V"
   quit 1
 end
 
@@ -179,6 +188,11 @@ set step_plot = "$curplot"
 let last = time[length(time) - 1]
 if last < 699n
   echo "switch_sfdr: step run stopped at $&last s"
+  quit 1
+end
+let supply_error = abs(v(vdd)[0] - v(vss)[0] - @vvdd[dc])
+if supply_error > 10m
+  echo "switch_sfdr: false operating point, supply off by $&supply_error V"
   quit 1
 end
 
