@@ -46,7 +46,7 @@ showed them.
    long weak device (0.42/4 um) that brings the bottom plate to vin over 10
    to 17 ns, and the top plate, with a time constant near 2 ns, follows
    first. switch_sfdr now adds full-scale steps in both directions, and the
-   worst stress is 1.922 V at ff_hot (schematic).
+   worst stress is 1.920 V at ff_hot (schematic).
 
 1.6 Discharge in two steps
    The low-threshold discharge device from gate to track still reached
@@ -59,13 +59,15 @@ showed them.
    switch_sfdr drove track from a buf_4, whose edge overshot vdd at ff_hot,
    while the channel drives both switches from one buf_2 and a 20 fF wire
    estimate. With the channel's driver and the real string, trees and
-   comparator, SFDR at ss_cold is 91.9 dB instead of 105.6 dB.
+   comparator, SFDR at ss_cold is 93.1 dB instead of 105.6 dB.
 
-1.8 Stress at the fast cold crossing, open
+1.8 False operating point at the fast cold crossing
    At ff, 1.71 V and -40 C, a crossing of the locked corners, switch_sfdr
-   reads 2.171 V gate to source and gate to drain, against 1.921 V at ff_hot
-   and 1.835 V at tt (schematic). The device and the phase have not been
-   traced yet, and the case stays as a row in signoff/crossed.toml.
+   read 2.171 V of stress. With bypass on, its operating point had settled
+   with vdd at 1.59 V and 0.24 A drawn, and the first edges then overshot.
+   The bench now sets the supplies and track with .nodeset and quits when
+   the supply at the first point is off by more than 10 mV. The same corner
+   then reads 1.746 V (switch_sfdr, schematic).
 
 2 Capacitor array
 =================

@@ -204,8 +204,8 @@ The findings and their cover are listed in the table below.
        over a 1.8 V device. switch_sfdr drives track from the channel's own
        buffer and adds a full-scale step in both directions to the stress
        figure.
-     - switch_sfdr at every corner: switch_stress 1.922 V at ff_hot,
-       switch_sfdr 91.9 dB at ss_cold (schematic).
+     - switch_sfdr at every corner: switch_stress 1.920 V at ff_hot,
+       switch_sfdr 93.1 dB at ss_cold (schematic).
    * - R3-6
      - The benches loaded blocks with ideal stand-ins (10 GOhm to vcm, an
        ideal 10 fF comparator, ideal string and tree resistors).
@@ -246,12 +246,12 @@ The findings and their cover are listed in the table below.
      - The array's pull-down drivers are twice as wide.
      - signoff/crossed.toml keeps the case (dac_settling at ss_hot_low).
    * - R3-15
-     - Crossed corners: at ff, -40 C and 1.71 V the sampling switch reaches
-       2.171 V gate to source.
-     - Serious
-     - Not mended yet.
-     - signoff/crossed.toml keeps the case (switch_stress at ff_cold_low),
-       listed in ``signoff/pending``.
+     - Crossed corners: at ff, -40 C and 1.71 V switch_sfdr read 2.171 V of
+       stress from a false operating point (vdd at 1.59 V).
+     - Moderate
+     - The bench sets its supplies with .nodeset and fails on a false
+       operating point.
+     - signoff/crossed.toml keeps the case (switch_stress at ff_cold_low).
    * - R3-11
      - The paired-trim tests checked only the difference, so returning the
        channels swapped or searching A with B's decisions passed.

@@ -79,7 +79,8 @@ The ports of the top cell are listed below.
 The results are listed in the table below. Each figure names the bench, the
 corner and the netlist that gave it, from `signoff sim` runs of commit 2eadd14
 one bench at a time (adc_power of commit bf31fca, which changes only its
-solver). The comparator is the extracted layout in
+solver, and switch_sfdr of commit 7c4d67a, which changes only its operating
+point). The comparator is the extracted layout in
 every bench that holds it, and every other block is schematic transistors with
 wire-load estimates. Comparator figures are the worst of both ends of the
 temperature range at each corner, and mismatch figures come from fixed seeds
@@ -99,8 +100,8 @@ at tt. `signoff/pending` lists every row that is not met or not built.
 | offset_sigma (project) | at most 3.93 mV | 3.85 mV | comparator_offset, tt, 30 seeds, extracted |
 | channel_offset | at most 1 mV | 0.059 to 0.340 mV | channel_offset, tt, ten seeds, schematic with the extracted comparator |
 | channel_offset_untrimmed | printed | 0.049 to 4.52 mV | channel_offset, tt, ten seeds, as above |
-| switch_sfdr | at least 68 dB | 91.9 dB (102.8 at tt, 95.6 at ff_hot) | switch_sfdr, ss_cold, schematic with the extracted comparator |
-| switch_stress (project) | at most 1.95 V | 1.922 V (1.835 at tt, 1.757 at ss_cold) | switch_sfdr with full-scale steps, ff_hot, as above |
+| switch_sfdr | at least 68 dB | 93.1 dB (100.2 at tt, 98.4 at ff_hot) | switch_sfdr, ss_cold, schematic with the extracted comparator, commit 7c4d67a |
+| switch_stress (project) | at most 1.95 V | 1.920 V (1.835 at tt, 1.757 at ss_cold) | switch_sfdr with full-scale steps, ff_hot, as above |
 | dac_settling (project) | at most 0.25 LSB | 0.204 LSB (0.039 at tt, 0.042 at ff_hot) | dac_settling, ss_cold, schematic with the extracted comparator |
 | tap_settling (project) | at most 0.25 LSB | 0.198 LSB (0.045 at tt, 0.072 at ff_hot) | tap_sweep, ss_cold, as above |
 | model_sndr, model_agreement | | not built | |
@@ -129,7 +130,7 @@ of commit ada577e, and switch_sfdr on commit 2eadd14.
 | ss, 1.71 V, -40 C, low R and C | dac_settling, tap_sweep | 0.207 LSB, 0.079 LSB |
 | all four | comparator_trim, comparator_speed | step at most 0.83 mV, range at least 7.45 mV, decision at most 2.09 ns |
 | ss, 1.71 V, 125 C; ss, 1.71 V, -40 C, low R and C; ff, 1.89 V, 125 C, high R and C | switch_sfdr | stress 1.741, 1.758 and 1.921 V, SFDR 84.2, 84.3 and 93.8 dB |
-| ff, 1.71 V, -40 C | switch_sfdr | stress 2.171 V, not met (SFDR 106.0 dB), kept in signoff/crossed.toml and listed in signoff/pending |
+| ff, 1.71 V, -40 C | switch_sfdr | 2.171 V from a false operating point of the bench (vdd at 1.59 V), which now sets its supplies and fails on a false one; 1.746 V after that (commit 7c4d67a), kept in signoff/crossed.toml |
 
 The CPU time of each bench, single core, is listed below. They were measured
 under a load of five to eight processes on eight cores, which raises them.
