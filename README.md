@@ -139,14 +139,14 @@ under a load of five to eight processes on eight cores, which raises them.
 |---|---|---|
 | adc_dc | 3 | 26.3 min (three corners side by side, commit 2eadd14) |
 | adc_power | 1 | 12.5 min |
-| channel_offset | 10 samples | 8.1 min a sample under a load of up to 20, 4.2 min under a load of five |
+| channel_offset | 10 samples | 8.1 min a sample under a load of up to 20, and 4.2 min under a load of five on the schematic comparator of commit ada577e |
 | comparator_offset | 30 samples | 6 s a sample |
 | comparator_noise | 3 | 5 s for both temperatures |
 | comparator_speed | 3 | 1.6 min for both temperatures |
 | comparator_trim | 3, and 3 in `signoff/comparator.toml` | 1.3 min |
 | dac_settling | 3, and 1 in `signoff/crossed.toml` | 3.4 to 4.1 min |
 | tap_sweep | 3, and 3 for the planted fault | 2.8 to 3.8 min |
-| switch_sfdr | 3 | 4.0 min |
+| switch_sfdr | 3, and 1 in `signoff/crossed.toml` | 4.0 min |
 | `signoff/comparator.toml` DRC, LVS, extraction and fault | 1 | about 1 min |
 
 ## 4 Use
@@ -169,6 +169,13 @@ list and then runs `signoff run` on every configuration in `signoff/`:
 `lofsartwin.toml` (every row of the specification, kind models),
 `comparator.toml` (the drawn comparator's DRC, LVS and trim step, kind analog)
 and `crossed.toml` (the crossed corner kept as a row).
+
+Two planted faults run in CI, each a patch applied to a copy whose first
+lines say that it is a deliberate test bug. swapped_tree_selects exchanges the
+select inputs of levels 3 and 4 of tap_tree and fails tap_settling (a 16.5 LSB
+step error at tt). Run once in adc_dc at tt outside CI (commit 215ab2c), it
+gave a 9 LSB error. trim_unit_open removes the via that joins one bit-3 trim
+unit to drain_p in the layout, and fails LVS.
 
 Two records run outside CI as make targets. `make channel-offset-cold` runs
 channel_offset at ss_cold with the ten seeds of the row, and `make layout`
