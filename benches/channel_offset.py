@@ -17,11 +17,12 @@ from lofsartwin.trim import BracketError, paired_trim, thresholds
 
 PERIOD = 1 / 60e6
 STEP_BOUND = 1.5e-3          # above the largest trim step at any corner
-FINAL_BRACKET = 1e-3         # about each trimmed threshold
-FINAL_STEPS = 10
+NOMINAL_STEP = 0.76e-3       # mean trim step at tt, where the code searches start
+FINAL_BRACKET = 0.25e-3      # about each trimmed threshold; one outside fails the run
+FINAL_STEPS = 6
 WIDE_BRACKET = 50e-3         # beyond three sigma of an untrimmed channel
-WIDE_STEPS = 12
-NARROW_STEPS = 8
+WIDE_STEPS = 10
+NARROW_STEPS = 7
 TAPS = " ".join(f"t{k}" for k in range(1, 32))
 
 BENCH = """\
@@ -174,7 +175,7 @@ def main():
             trim_a, trim_b = paired_trim(
                 lambda vd, code: front_ends.decide("a", vd, code),
                 lambda vd, code: front_ends.decide("b", vd, code),
-                STEP_BOUND, NARROW_STEPS)
+                STEP_BOUND, NARROW_STEPS, untrimmed, NOMINAL_STEP)
 
             # both channels again at their final codes, side by side
             codes = (trim_a.code, trim_b.code)

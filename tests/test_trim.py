@@ -4,7 +4,7 @@
 
 import pytest
 
-from lofsartwin.trim import BracketError, nearest_code, paired_trim, threshold, thresholds
+from lofsartwin.trim import BracketError, code_for, nearest_code, paired_trim, threshold, thresholds
 
 STEP = 0.7e-3
 
@@ -48,6 +48,50 @@ def test_nearest_code(offset, code):
     assert not trimmed.at_range_end
 
 
+# thresholds 20 uV apart in distance from the target, either way round
+@pytest.mark.parametrize("offset, code", [(0.34e-3, 0), (0.36e-3, -1)])
+def test_nearest_code_close_call(offset, code):
+    assert nearest_code(channel(offset), 0.0, 1.5e-3, 10).code == code
+
+
+@pytest.mark.parametrize("guess", [-15, -6, 0, 9, 15])
+def test_nearest_code_from_any_guess(guess):
+    trimmed = nearest_code(channel(4.0e-3), 0.0, 1.5e-3, 10, guess)
+    assert trimmed.code == -6
+    assert trimmed.threshold == pytest.approx(4.0e-3 - 6 * STEP, abs=1e-5)
+
+
+def test_nearest_code_counts_its_decisions():
+    calls = []
+    def decide(vd, code):
+        calls.append((vd, code))
+        return channel(4.0e-3)(vd, code)
+    nearest_code(decide, 0.0, 1.5e-3, 10, guess=-6)
+    assert len(calls) < 2 + 2 + 2 * 10
+
+
+def test_nearest_code_bad_guess_fails():
+    with pytest.raises(ValueError, match="guess 16"):
+        nearest_code(channel(0.0), 0.0, 1.5e-3, 10, 16)
+
+
+def test_step_beyond_bound_fails():
+    with pytest.raises(BracketError):
+        nearest_code(channel(3.5e-3, step=7e-3), 0.0, 1.5e-3, 10)
+
+
+@pytest.mark.parametrize("target, untrimmed, step, code", [
+    (0.0, 4.0e-3, 0.9e-3, -4), (0.0, -4.0e-3, 0.9e-3, 4), (1.0e-3, 0.0, 0.9e-3, 1),
+    (0.0, 40e-3, 0.9e-3, -15), (0.0, -40e-3, 0.9e-3, 15), (0.0, 4.0e-3, None, 0)])
+def test_code_for(target, untrimmed, step, code):
+    assert code_for(target, untrimmed, step) == code
+
+
+def test_code_for_bad_step_fails():
+    with pytest.raises(ValueError, match="not positive"):
+        code_for(0.0, 1e-3, -0.9e-3)
+
+
 def test_nearest_code_at_range_end():
     trimmed = nearest_code(channel(13e-3), 0.0, 1.5e-3, 10)
     assert trimmed.code == -15
@@ -76,6 +120,15 @@ def test_paired_trim_codes_of_each_channel(offset_a, offset_b, code_a, threshold
     assert (trim_a.code, trim_b.code) == (code_a, code_b)
     assert trim_a.threshold == pytest.approx(threshold_a, abs=1e-5)
     assert trim_b.threshold == pytest.approx(threshold_b, abs=1e-5)
+
+
+# a nominal step far from the true one moves where the searches start only
+@pytest.mark.parametrize("nominal_step", [None, 0.7e-3, 0.3e-3, 2.0e-3])
+def test_paired_trim_from_untrimmed_thresholds(nominal_step):
+    trim_a, trim_b = paired_trim(channel(0.0), channel(13e-3), 1.5e-3, 10,
+                                 untrimmed=(0.0, 13e-3), nominal_step=nominal_step)
+    assert (trim_a.code, trim_b.code) == (4, -15)
+    assert trim_a.threshold == pytest.approx(2.80e-3, abs=1e-5)
 
 
 def test_paired_trim_unequal_steps():

@@ -67,50 +67,94 @@ class Trimmed:
     at_range_end: bool
 
 
-def nearest_code(decide, target, step_bound, steps):
+def code_for(target, untrimmed, nominal_step):
+    """Code that moves an untrimmed threshold to the target, kept inside the range."""
+    if nominal_step is None:
+        return 0
+    if not nominal_step > 0:
+        raise ValueError(f"nominal trim step {nominal_step} is not positive")
+    return min(CODE_MAX, max(CODE_MIN, round((target - untrimmed) / nominal_step)))
+
+
+def nearest_code(decide, target, step_bound, steps, guess=0):
     """Trim code whose threshold lies nearest the target.
 
-    decide(vd, code) gives the decision. A search over codes at vd = target
-    finds the two codes whose thresholds straddle the target, and a short
-    bisection on each picks the nearer. step_bound must exceed the largest
-    trim step, since it sets those brackets.
+    decide(vd, code) gives the decision. A walk over codes at vd = target,
+    from the guess, finds the two codes whose thresholds straddle the target.
+    Both thresholds are bisected until the nearer one is plain, and that one
+    to full resolution. step_bound must exceed the largest trim step, since it
+    sets those brackets. A poor guess costs decisions, never accuracy.
     """
+    if not CODE_MIN <= guess <= CODE_MAX:
+        raise ValueError(f"guess {guess} outside {CODE_MIN} to {CODE_MAX}")
+
     def threshold_at(code, low, high, extra_steps=0):
         return threshold(lambda vd: decide(vd, code), low, high, steps + extra_steps)
 
-    # A range end takes a bracket 32 times wider and so five more steps.
+    # walk to the straddling pair; a range end takes a bracket 32 times wider
     span = 2.0 * step_bound
-    if decide(target, CODE_MIN) == 0:
-        return Trimmed(CODE_MIN, threshold_at(CODE_MIN, target, target + 32 * span, 5), True)
-    if decide(target, CODE_MAX) == 1:
-        return Trimmed(CODE_MAX, threshold_at(CODE_MAX, target - 32 * span, target, 5), True)
+    code = guess
+    if decide(target, code):
+        while code < CODE_MAX and decide(target, code + 1):
+            code += 1
+        if code == CODE_MAX:
+            return Trimmed(CODE_MAX, threshold_at(CODE_MAX, target - 32 * span, target, 5), True)
+        below, above = code, code + 1
+    else:
+        while code > CODE_MIN and not decide(target, code - 1):
+            code -= 1
+        if code == CODE_MIN:
+            return Trimmed(CODE_MIN, threshold_at(CODE_MIN, target, target + 32 * span, 5), True)
+        below, above = code - 1, code
 
-    # below: threshold under the target, above: threshold over it
-    below, above = CODE_MIN, CODE_MAX
-    while above - below > 1:
-        middle = (below + above) // 2
-        if decide(target, middle):
-            below = middle
-        else:
-            above = middle
+    # far bracket ends, so a step beyond step_bound fails
+    if decide(target - span, below) != 0 or decide(target + span, above) != 1:
+        raise BracketError(f"codes {below} and {above} lie more than {span * 1e3:.3f} mV "
+                           f"from {target * 1e3:.3f} mV")
+    brackets = {below: [target - span, target], above: [target, target + span]}
 
-    low_threshold = threshold_at(below, target - span, target)
-    high_threshold = threshold_at(above, target, target + span)
-    if target - low_threshold <= high_threshold - target:
-        return Trimmed(below, low_threshold, False)
-    return Trimmed(above, high_threshold, False)
+    def narrow(code):
+        bracket = brackets[code]
+        middle = 0.5 * (bracket[0] + bracket[1])
+        bracket[1 if decide(middle, code) else 0] = middle
+
+    # distances from the target lie in [near, far] for each code
+    resolution = span / 2**steps
+    while True:
+        near_below, far_below = target - brackets[below][1], target - brackets[below][0]
+        near_above, far_above = brackets[above][0] - target, brackets[above][1] - target
+        if far_below <= near_above:
+            chosen = below
+            break
+        if far_above < near_below:
+            chosen = above
+            break
+        width_below, width_above = far_below - near_below, far_above - near_above
+        if max(width_below, width_above) <= resolution * (1 + 1e-9):
+            chosen = below if near_below + far_below <= near_above + far_above else above
+            break
+        narrow(below if width_below >= width_above else above)
+
+    while brackets[chosen][1] - brackets[chosen][0] > resolution * (1 + 1e-9):
+        narrow(chosen)
+    return Trimmed(chosen, 0.5 * sum(brackets[chosen]), False)
 
 
-def paired_trim(decide_a, decide_b, step_bound, steps):
+def paired_trim(decide_a, decide_b, step_bound, steps, untrimmed=(0.0, 0.0), nominal_step=None):
     """Trim channel A nearest zero, then channel B nearest A.
 
     Where B runs out of range, A is moved toward B's remaining threshold and B
     is searched again, so the range for the difference is that of both
-    channels together.
+    channels together. The untrimmed thresholds and a nominal step, where
+    given, set where each search over codes starts.
     """
-    trim_a = nearest_code(decide_a, 0.0, step_bound, steps)
-    trim_b = nearest_code(decide_b, trim_a.threshold, step_bound, steps)
+    untrimmed_a, untrimmed_b = untrimmed
+    trim_a = nearest_code(decide_a, 0.0, step_bound, steps, code_for(0.0, untrimmed_a, nominal_step))
+    trim_b = nearest_code(decide_b, trim_a.threshold, step_bound, steps,
+                          code_for(trim_a.threshold, untrimmed_b, nominal_step))
     if trim_b.at_range_end:
-        trim_a = nearest_code(decide_a, trim_b.threshold, step_bound, steps)
-        trim_b = nearest_code(decide_b, trim_a.threshold, step_bound, steps)
+        trim_a = nearest_code(decide_a, trim_b.threshold, step_bound, steps,
+                              code_for(trim_b.threshold, untrimmed_a, nominal_step))
+        trim_b = nearest_code(decide_b, trim_a.threshold, step_bound, steps,
+                              code_for(trim_a.threshold, untrimmed_b, nominal_step))
     return trim_a, trim_b
