@@ -87,8 +87,10 @@ bword  word  0  v = 512*u(v(data9)-{vdd/2}) + 256*u(v(data8)-{vdd/2}) + 128*u(v(
 * otherwise cut to 1, gave the same sixteen codes in less than half the CPU
 * time at tt. A 75 ps step cap gave the same codes at all three corners in
 * about three quarters of the time of the 50 ps print step, and 100 ps moved
-* the code of the last level.
-.option klu xtrtol=7
+* the code of the last level. A charge tolerance ten times the default left no
+* step rejected and gave the same codes at all three corners, in 6 to 9 % less
+* CPU time at tt and ff_hot.
+.option klu xtrtol=7 chgtol=1e-13
 
 .control
 save word data_valid data_channel vinp vinn xdut.xchannel_a.top_p xdut.xchannel_a.top_n
