@@ -40,8 +40,8 @@ WEIGHT_NAMES = ["weight_b4_lsb", "weight_b3_lsb", "weight_b2_lsb", "weight_b1_ls
 GAIN_CODE = 896                        # the gain run's move, 384 LSB from mid code
 # adc_dc's first four levels and what the model's run takes in their place
 CONVERTER_LEVELS = [("  21.5", "  21.5"), (" 170.5", " -10.5"), (" 299.5", " 442.5"), (" 442.5", "-431.5")]
-OFFSET_BRACKET = 20e-3
-OFFSET_STEPS = 9                       # 78 uV, 0.03 LSB
+OFFSET_BRACKET = 5e-3                  # over 30 times the offset at every corner
+OFFSET_STEPS = 7                       # 78 uV, 0.03 LSB
 SWITCH_SAMPLES = 16
 SWITCH_CYCLES = 3
 TAPS = " ".join(f"t{k}" for k in range(1, 32))

@@ -319,6 +319,31 @@ showed them.
    and adc_power take most of it. This is not mended yet and stands in
    ``signoff/pending``.
 
+6.15 Trim search spent its decisions on the farther code
+   channel_offset took 75 decisions a sample, about 5 s each. The search over
+   codes started from the ends of the range, both straddling thresholds were
+   bisected to 6 uV, and the side-by-side run bracketed each trimmed threshold
+   by 1 mV. The search now starts at the code that the untrimmed offset
+   predicts with the mean step at tt, bisects the farther threshold only
+   until the nearer code is plain, and brackets the side-by-side run by
+   0.25 mV. Samples 1 and 10 at tt took 48 decisions and gave the same codes
+   and after-trim figures (0.1289 and 0.3398 mV), the untrimmed figures
+   within their 0.05 mV resolution.
+
+6.16 Solver settings of the whole-converter run
+   The adc_dc run at tt holds 6411 equations and about 1180 MOSFETs, takes
+   about 29 000 time points at 3.5 iterations each, and spends 73 % of its
+   time loading the matrix, so only fewer points or iterations save CPU.
+   Each setting below was tried alone on the landed deck, six or seven runs
+   side by side. reltol 1.5e-3 and 2e-3 gave the same sixteen codes in 5 to
+   7 % less time, abstol 1e-11 with vntol 5e-6 in 3 % less, and Gear moved
+   level 8 of channel A from 78 to 77. bypass saved no iterations and moved
+   the same code, also with reltol 5e-4. A charge tolerance of 1e-13 C, ten
+   times the default, left no step rejected and gave the same codes at tt,
+   ss_cold and ff_hot in 6 to 9 % less time, so adc_dc and the model's
+   converter run take it. The run took 13.5 CPU minutes at tt (807 s, six
+   runs side by side), above the plan's 12.
+
 7 Comparator layout
 ===================
 
