@@ -344,6 +344,14 @@ showed them.
    converter run take it. The run took 13.5 CPU minutes at tt (807 s, six
    runs side by side), above the plan's 12.
 
+6.17 Power moved by loosened tolerances
+   The power bench was tried with the settings of note 6.16 to cut its 20
+   CPU minutes. bypass read 0.796 mW (vref 0.211 mW against 0.179 mW) and
+   reltol 2e-3 with a charge tolerance of 1e-13 C read 0.805 mW (vdd
+   0.625 mW against 0.593 mW), neither in less time. Halving the step cap to
+   0.25 ns gave 0.7726 mW against 0.7725 mW, so the landed settings stand and
+   adc_power takes no looser tolerance.
+
 7 Comparator layout
 ===================
 
