@@ -313,11 +313,19 @@ showed them.
 6.14 CI over its CPU budget
    With the model's three converter runs, its block runs and adc_power on the
    routed logic, the whole CI run of commit 1a8db36 took 279 CPU minutes on
-   eight cores (289 for commit a17442b), against the 200 that let a 2-core machine finish within 120
-   minutes. The whole-converter runs (three in adc_dc and three of four
-   levels in the model), the ten channel_offset samples of 75 decisions each
-   and adc_power take most of it. This is not mended yet and stands in
-   ``signoff/pending``.
+   eight cores (289 for commit a17442b), against the 200 that let a 2-core
+   machine finish within 120 minutes. Notes 6.15 and 6.16 cut the trim
+   search and the converter runs, and the CI run of commit 9157d61 took 268
+   CPU minutes (53 minutes on eight cores). By the times in the README's
+   table, the runs that the rows need add up to about 230 CPU minutes: the
+   six whole-converter runs 89 (three adc_dc of 12.4 to 13.5 and three model
+   runs of 16.9), the ten channel_offset samples 40, adc_power 20, tap_sweep
+   and dac_settling with the fault and crossed runs 35, switch_sfdr 16, the
+   comparator benches 16, dac_weights 7 and the flow 8. The converter runs
+   spend their time loading about 1180 MOSFETs at each of 27 000 points, a
+   coarser step or bypass moved a code (note 6.12), and the power bench
+   takes no looser tolerance (note 6.17). The figure stands in
+   ``signoff/pending`` with its best value.
 
 6.15 Trim search spent its decisions on the farther code
    channel_offset took 75 decisions a sample, about 5 s each. The search over
@@ -349,8 +357,8 @@ showed them.
    CPU minutes. bypass read 0.796 mW (vref 0.211 mW against 0.179 mW) and
    reltol 2e-3 with a charge tolerance of 1e-13 C read 0.805 mW (vdd
    0.625 mW against 0.593 mW), neither in less time. Halving the step cap to
-   0.25 ns gave 0.7726 mW against 0.7725 mW, so the landed settings stand and
-   adc_power takes no looser tolerance.
+   0.25 ns gave 0.7726 mW and reltol 1e-4 gave 0.7729 mW, against 0.7725 mW,
+   so the landed settings stand and adc_power takes no looser tolerance.
 
 7 Comparator layout
 ===================

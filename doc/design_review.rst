@@ -202,9 +202,13 @@ The findings and their cover are listed in the table below.
      - KLU with the default XSPICE trtol in adc_dc, and the settling sweep
        split from the clocked DAC bench. adc_dc then loses its unread frame
        after reset and takes a 75 ps step cap, and the model's converter run
-       takes four of the eight levels. The CPU time of each bench is in the
-       README.
-     - The README's CPU table and the CI run of the closing note.
+       takes four of the eight levels. The converter runs then take a looser
+       charge tolerance and the trim searches fewer decisions. The CI run of
+       commit 9157d61 still took 268 CPU minutes, and the runs that the rows
+       need add up to about 230, so the budget stands open with its attempts.
+       The CPU time of each bench is in the README.
+     - The README's CPU table, the CI run of commit 9157d61, and the
+       ci_cpu_budget row of the pending list.
    * - R3-5
      - A full-scale change between two samples of one channel drove the
        main switch's gate 2.04 to 2.23 V above its drain at turn-on, and

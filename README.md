@@ -85,7 +85,10 @@ changes only its operating point). The model (with the dac_weights run it
 holds), adc_power on the routed logic and the logic benches come from
 `signoff sim` runs of commit e7d0bf2 (the model at ss_cold of commit c7d7e2c,
 which changes only its error helpers). The CI runs of commits 1a8db36 and
-a17442b gave the same figures for every row. The
+a17442b gave the same figures for every row. The CI run of commit 9157d61,
+whose trim and offset searches take fewer decisions, gave the same trim codes
+and the figures of every row but channel_offset, channel_offset_untrimmed and
+model_sndr, which the table gives from that run. The
 comparator is the extracted layout in every bench that holds it, and every
 other block is schematic transistors with wire-load estimates. Comparator
 figures are the worst of both ends of the temperature range at each corner,
@@ -105,14 +108,14 @@ specification; it holds the CI run's CPU time, which is over its budget.
 | trim_range (stretch) | at least 15 mV | 8.50 mV, not met | comparator_trim, ss_cold, extracted |
 | trim_cover (project) | at least 8.34 mV | 8.50 mV (10.70 at tt, 13.16 at ff_hot) | comparator_trim, ss_cold, extracted |
 | offset_sigma (project) | at most 3.93 mV | 3.85 mV | comparator_offset, tt, 30 seeds, extracted |
-| channel_offset | at most 1 mV | 0.059 to 0.340 mV | channel_offset, tt, ten seeds, schematic with the extracted comparator |
-| channel_offset_untrimmed | printed | 0.049 to 4.52 mV | channel_offset, tt, ten seeds, as above |
+| channel_offset | at most 1 mV | 0.059 to 0.340 mV | channel_offset, tt, ten seeds, schematic with the extracted comparator, CI run of commit 9157d61 |
+| channel_offset_untrimmed | printed | 0.098 to 4.49 mV, within 0.05 mV | channel_offset, tt, ten seeds, as above |
 | switch_sfdr | at least 68 dB | 93.1 dB (100.2 at tt, 98.4 at ff_hot) | switch_sfdr, ss_cold, schematic with the extracted comparator, commit 7c4d67a |
 | switch_stress (project) | at most 1.95 V | 1.920 V (1.835 at tt, 1.757 at ss_cold) | switch_sfdr with full-scale steps, ff_hot, as above |
 | dac_settling (project) | at most 0.25 LSB | 0.204 LSB (0.039 at tt, 0.042 at ff_hot) | dac_settling, ss_cold, schematic with the extracted comparator |
 | tap_settling (project) | at most 0.25 LSB | 0.198 LSB (0.045 at tt, 0.072 at ff_hot) | tap_sweep, ss_cold, as above |
 | dac_dnl (project) | at most 0.5 LSB | 0.163 LSB at ff_hot (0.136 at tt, 0.121 at ss_cold) | dac_weights, every corner, schematic |
-| model_sndr | at least 57 dB | 60.44 dB at ff_hot (60.70 at tt, 60.86 at ss_cold) | model, every corner, from this corner's block runs |
+| model_sndr | at least 57 dB | 60.45 dB at ff_hot (60.69 at tt, 60.86 at ss_cold) | model, every corner, from this corner's block runs, CI run of commit 9157d61 |
 | model_sndr_stretch | at least 58.5 dB | as above | as above |
 | model_agreement | at most 1 LSB | 1 LSB at tt and ss_cold, 0 at ff_hot | model against its own converter run at four levels, every corner |
 | logic_bench | 0 failures | 0 of 33633 checks in each of three runs | logic_bench, Icarus on the RTL and on the synthesised netlist |
@@ -121,9 +124,9 @@ specification; it holds the CI run's CPU time, which is over its budget.
 | logic_slack_slow | at least 0 ns | 0.319 ns (0.413 at ss_100C_1v60) | logic_flow, ss_n40C_1v60 with 5 % derate |
 | logic_slack_fast | at least 0 ns | 0.123 ns | logic_flow, ff_n40C_1v95 with 5 % derate |
 
-The model also prints the SNDR near 4.9 MHz (59.40 to 59.85 dB) and the tone at half
+The model also prints the SNDR near 4.9 MHz (59.38 to 59.86 dB) and the tone at half
 the sample rate, taking half the trim step of the corner as the channel
-difference (0.044 to 0.078 LSB). logic_flow holds every DAC and tree control within 2.5 ns
+difference (0.044 to 0.077 LSB), both from the CI run of commit 9157d61. logic_flow holds every DAC and tree control within 2.5 ns
 of the falling clock edge at ss_n40C_1v60 with derate (latest 2.08 ns without
 it, 1.01 ns at tt and 0.70 ns at ff_n40C_1v95), both track outputs leave
 dfrtn_1 registers, and the routed skew of their falling (sampling) edges is
@@ -132,7 +135,7 @@ dfrtn_1 registers, and the routed skew of their falling (sampling) edges is
 The first data_valid of adc_dc comes at 368.0 ns (tt), 369.5 ns (ss_cold) and
 367.6 ns (ff_hot), with the first word of channel B's first complete frame
 (366.7 ns plus the output delay). channel_offset at ss_cold
-(`make channel-offset-cold`, the same ten seeds) gives 0.008 to 0.231 mV after
+(`make channel-offset-cold`, the same ten seeds, commit 2eadd14) gives 0.008 to 0.231 mV after
 the paired trim and 0.098 to 4.49 mV before it, with no channel at the end of
 its range.
 
@@ -157,19 +160,20 @@ of commit ada577e, and switch_sfdr on commit 2eadd14.
 The time of each bench is listed below. The CPU times are single core and
 were measured on a machine under a load of five to ten processes on eight
 cores, which raises them. Where only the wall time of a run is known, the
-table says so. The whole CI run of commit a17442b took 54 minutes on eight
-cores and 289 CPU minutes (279 for commit 1a8db36 on an otherwise idle
-machine; two benches of the table above ran beside the first 14 minutes of
-the later run), above the 200 CPU minutes that would let a 2-core
-machine finish within CI's 120 minutes, so that figure stands open in
-`signoff/pending`.
+table says so. The whole CI run of commit 9157d61 took 53 minutes on eight
+cores and 268 CPU minutes of user time (289 for commit a17442b, 279 for
+commit 1a8db36), above the 200 CPU minutes that would let a 2-core machine
+finish within CI's 120 minutes, so that figure stands open in
+`signoff/pending`. In that run each adc_dc took 18.3 to 18.5 minutes of wall
+time and each channel_offset sample about 6 minutes, with other runs
+sharing the eight cores.
 
 | Bench | Runs in CI | Time per run |
 |---|---|---|
-| adc_dc | 3 | 17.4 CPU min at tt (75 ps cap, commit dd6f59e), against 22.7 min with the 50 ps cap side by side |
-| model | 3 | 16.9 CPU min at tt (1015 s, 9.8 min wall, commit 3f1c3df), its converter run of four levels beside its block runs, run beside adc_power and two short benches |
+| adc_dc | 3 | 13.5 CPU min at tt (807 s, the settings of commit 70f45b4, six runs side by side), against 14.7 min (882 s) without its charge tolerance in the same batch |
+| model | 3 | 16.9 CPU min at tt (1014 s, 10.0 min wall, commit 70f45b4, before the 5 mV offset bracket of commit 47ab8ed), its converter run of four levels (10.0 min) beside its block runs (front end 4.4 min, comparator_trim 1.2, dac_weights 1.3, switch 1.0), beside three power runs |
 | adc_power | 1 | 20.2 CPU min at tt on the routed logic (1209 s, commit 3f1c3df, its last 14 minutes beside a CI run), 12.5 CPU min before on the synthesised logic |
-| channel_offset | 10 samples | 7.0 CPU min a sample under a load of about ten (418 s, commit 0d5e243) |
+| channel_offset | 10 samples | 4.0 CPU min a sample (241 and 245 s, 48 decisions, commit 09e1d94, eight runs side by side), 47 to 52 decisions a sample in CI; 75 decisions before |
 | comparator_offset | 30 samples | 6 s a sample |
 | comparator_noise | 3 | 5 s for both temperatures |
 | comparator_speed | 3 | 1.6 min for both temperatures |
