@@ -17,7 +17,7 @@ from lofsartwin.trim import BracketError, paired_trim, thresholds
 
 PERIOD = 1 / 60e6
 STEP_BOUND = 1.5e-3          # above the largest trim step at any corner
-NOMINAL_STEP = 0.76e-3       # mean trim step at tt, where the code searches start
+NOMINAL_STEP = 0.76e-3       # largest trim step at tt; sets where the code searches start
 FINAL_BRACKET = 0.25e-3      # about each trimmed threshold; one outside fails the run
 FINAL_STEPS = 6
 WIDE_BRACKET = 50e-3         # beyond three sigma of an untrimmed channel

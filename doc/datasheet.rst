@@ -119,8 +119,8 @@ The converter is specified over the conditions below.
 5 Electrical characteristics
 ============================
 
-The characteristics below come from ``signoff sim`` runs of the converter's
-benches, whose commits the README's results table gives. Each figure names
+The characteristics below come from ``signoff sim`` runs and CI runs of the
+converter's benches, whose commits the README's results table gives. Each figure names
 its bench, its corner and the netlist that gave it: the extracted comparator layout, the other blocks as schematic
 transistors with wire-load estimates, and the model fed with block runs at
 that corner. The corners are tt (1.8 V, 27 C), ss_cold (1.71 V, -40 C, high R
@@ -137,16 +137,16 @@ worst of -40 and 125 C at each corner.
      - Bench, corner, netlist
    * - SNDR at 0.9985 MHz, -0.5 dBFS, 10 MS/s
      - at least 57 dB
-     - 60.44 dB at ff_hot (60.70 at tt, 60.86 at ss_cold)
-     - model, every corner, from block runs
+     - 60.45 dB at ff_hot (60.69 at tt, 60.86 at ss_cold)
+     - model, every corner, from block runs, CI run of commit 9157d61
    * - SNDR at 4.89 MHz, -0.5 dBFS
      - printed
-     - 59.40 dB at ff_hot (59.84 at tt, 59.85 at ss_cold)
-     - model, every corner
+     - 59.38 dB at ff_hot (59.82 at tt, 59.86 at ss_cold)
+     - model, every corner, as above
    * - Tone at half the sample rate
      - printed
-     - 0.078 LSB at ff_hot (0.058 at tt, 0.044 at ss_cold)
-     - model, half the trim step as the channel difference
+     - 0.077 LSB at ff_hot (0.059 at tt, 0.044 at ss_cold)
+     - model, half the trim step as the channel difference, as above
    * - DC error, eight levels per channel
      - at most 4 LSB
      - 3 LSB at tt and ff_hot, 2 LSB at ss_cold

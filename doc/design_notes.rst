@@ -319,7 +319,7 @@ showed them.
    CPU minutes (53 minutes on eight cores). By the times in the README's
    table, the runs that the rows need add up to about 230 CPU minutes: the
    six whole-converter runs 89 (three adc_dc of 12.4 to 13.5 and three model
-   runs of 16.9), the ten channel_offset samples 40, adc_power 20, tap_sweep
+   runs, each taken at the 16.9 measured at tt), the ten channel_offset samples 40, adc_power 20, tap_sweep
    and dac_settling with the fault and crossed runs 35, switch_sfdr 16, the
    comparator benches 16, dac_weights 7 and the flow 8. The converter runs
    spend their time loading about 1180 MOSFETs at each of 27 000 points, a
@@ -332,7 +332,7 @@ showed them.
    codes started from the ends of the range, both straddling thresholds were
    bisected to 6 uV, and the side-by-side run bracketed each trimmed threshold
    by 1 mV. The search now starts at the code that the untrimmed offset
-   predicts with the mean step at tt, bisects the farther threshold only
+   predicts with the largest step at tt (0.76 mV), bisects the farther threshold only
    until the nearer code is plain, and brackets the side-by-side run by
    0.25 mV. Samples 1 and 10 at tt took 48 decisions and gave the same codes
    and after-trim figures (0.1289 and 0.3398 mV), the untrimmed figures
@@ -345,12 +345,14 @@ showed them.
    Each setting below was tried alone on the landed deck, six or seven runs
    side by side. reltol 1.5e-3 and 2e-3 gave the same sixteen codes in 5 to
    7 % less time, abstol 1e-11 with vntol 5e-6 in 3 % less, and Gear moved
-   level 8 of channel A from 78 to 77. bypass saved no iterations and moved
-   the same code, also with reltol 5e-4. A charge tolerance of 1e-13 C, ten
+   level 8 of channel A from 78 to 77. bypass saved no iterations in three
+   runs, and alone and with reltol 5e-4 it moved the same code (with abstol
+   1e-13 and vntol 1e-7 it kept the codes). A charge tolerance of 1e-13 C, ten
    times the default, left no step rejected and gave the same codes at tt,
    ss_cold and ff_hot in 6 to 9 % less time, so adc_dc and the model's
    converter run take it. The run took 13.5 CPU minutes at tt (807 s, six
-   runs side by side), above the plan's 12.
+   runs side by side), 12.5 at ss_cold and 12.4 at ff_hot (750 and 745 s,
+   three runs side by side), above the plan's 12.
 
 6.17 Power moved by loosened tolerances
    The power bench was tried with the settings of note 6.16 to cut its 20

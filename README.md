@@ -93,8 +93,9 @@ comparator is the extracted layout in every bench that holds it, and every
 other block is schematic transistors with wire-load estimates. Comparator
 figures are the worst of both ends of the temperature range at each corner,
 and mismatch figures come from fixed seeds at tt. `signoff/pending` lists
-every row that is not met or not built, and holds no row of the
-specification; it holds the CI run's CPU time, which is over its budget.
+every row that is not met or not built. It holds no binding row of the
+specification, only the trim range stretch goal, the CI run's CPU time and
+the whole-converter run's CPU time, each over its aim.
 
 | Row | Limit | Figure | Run (bench, corner, netlist) |
 |---|---|---|---|
@@ -170,7 +171,7 @@ sharing the eight cores.
 
 | Bench | Runs in CI | Time per run |
 |---|---|---|
-| adc_dc | 3 | 13.5 CPU min at tt (807 s, the settings of commit 70f45b4, six runs side by side), against 14.7 min (882 s) without its charge tolerance in the same batch |
+| adc_dc | 3 | 13.5 CPU min at tt (807 s, the settings of commit 70f45b4, six runs side by side), against 14.7 min (882 s) without its charge tolerance in the same batch; 12.5 and 12.4 CPU min at ss_cold and ff_hot (750 and 745 s, three runs side by side) |
 | model | 3 | 16.9 CPU min at tt (1014 s, 10.0 min wall, commit 70f45b4, before the 5 mV offset bracket of commit 47ab8ed), its converter run of four levels (10.0 min) beside its block runs (front end 4.4 min, comparator_trim 1.2, dac_weights 1.3, switch 1.0), beside three power runs |
 | adc_power | 1 | 20.2 CPU min at tt on the routed logic (1209 s, commit 3f1c3df, its last 14 minutes beside a CI run), 12.5 CPU min before on the synthesised logic |
 | channel_offset | 10 samples | 4.0 CPU min a sample (241 and 245 s, 48 decisions, commit 09e1d94, eight runs side by side), 47 to 52 decisions a sample in CI; 75 decisions before |
