@@ -316,7 +316,7 @@ showed them.
    eight cores (289 for commit a17442b), against the 200 that let a 2-core
    machine finish within 120 minutes. Notes 6.15 and 6.16 cut the trim
    search and the converter runs, and the CI run of commit 9157d61 took 268
-   CPU minutes (53 minutes on eight cores). By the times in the README's
+   CPU minutes (53 minutes on eight cores), that of commit 8f517d5 274. By the times in the README's
    table, the runs that the rows need add up to about 230 CPU minutes: the
    six whole-converter runs 89 (three adc_dc of 12.4 to 13.5 and three model
    runs, each taken at the 16.9 measured at tt), the ten channel_offset samples 40, adc_power 20, tap_sweep

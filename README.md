@@ -162,8 +162,8 @@ The time of each bench is listed below. The CPU times are single core and
 were measured on a machine under a load of five to ten processes on eight
 cores, which raises them. Where only the wall time of a run is known, the
 table says so. The whole CI run of commit 9157d61 took 53 minutes on eight
-cores and 268 CPU minutes of user time (289 for commit a17442b, 279 for
-commit 1a8db36), above the 200 CPU minutes that would let a 2-core machine
+cores and 268 CPU minutes of user time (274 for commit 8f517d5 with the
+same figures, 289 for commit a17442b, 279 for commit 1a8db36), above the 200 CPU minutes that would let a 2-core machine
 finish within CI's 120 minutes, so that figure stands open in
 `signoff/pending`. In that run each adc_dc took 18.3 to 18.5 minutes of wall
 time and each channel_offset sample about 6 minutes, with other runs
