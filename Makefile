@@ -10,7 +10,7 @@ PYTHON ?= python3
 
 export TMPDIR := /tmp
 
-.PHONY: all cosim synth flow routed python test logic-bench dc channel-offset-cold layout plots clean
+.PHONY: all cosim synth flow routed python test logic-bench dc channel-offset-cold fine-search-corners layout plots clean
 
 all: cosim synth flow routed python
 
@@ -87,6 +87,10 @@ logic-bench: synth
 dc: all
 	signoff sim signoff/lofsartwin.toml adc_dc --corner tt
 	@grep '^level' $(BUILD)/signoff/lofsartwin.sim.adc_dc/spec/adc_dc/tt/run.log
+
+# fine searches at tt and ff_hot; CI runs them at ss_cold, where they bind
+fine-search-corners:
+	signoff sim signoff/lofsartwin.toml fine_search --corner tt,ff_hot --out $(BUILD)/signoff/fine_search_corners
 
 # ------------------------------------------------------------------------------
 # Comparator layout and its picture

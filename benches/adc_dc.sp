@@ -83,19 +83,16 @@ bword  word  0  v = 512*u(v(data9)-{vdd/2}) + 256*u(v(data8)-{vdd/2}) + 128*u(v(
 *-------------------------------------------------------------------------------
 * Control
 *-------------------------------------------------------------------------------
-* KLU and the default trtol for the co-simulated logic, which ngspice would
-* otherwise cut to 1, gave the same sixteen codes in less than half the CPU
-* time at tt. A 75 ps step cap gave the same codes at all three corners in
-* about three quarters of the time of the 50 ps print step, and 100 ps moved
-* the code of the last level. A charge tolerance ten times the default left no
-* step rejected and gave the same codes at all three corners, in 6 to 9 % less
-* CPU time at tt and ff_hot.
+* KLU, the default trtol for the co-simulated logic (which ngspice would
+* otherwise cut to 1), a charge tolerance ten times the default and a 150 ps
+* step cap keep the top-plate difference at every decision instant within
+* 0.045 LSB of a run with a 25 ps cap, trtol = 1 and the default charge
+* tolerance, at tt, ss_cold and ff_hot, in about a quarter of its CPU time.
 .option klu xtrtol=7 chgtol=1e-13
 
 .control
-save word data_valid data_channel vinp vinn xdut.xchannel_a.top_p xdut.xchannel_a.top_n
-+ xdut.xchannel_b.top_p xdut.xchannel_b.top_n
-tran 50p 1883.3n 0 75p
+save word data_valid data_channel
+tran 50p 1883.3n 0 150p
 
 * frame timing as in the parameters
 let period = 16.6667e-9

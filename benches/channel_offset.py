@@ -7,6 +7,9 @@
 Both channels' front ends (switches, arrays and comparators) sit on one string,
 with this run's mismatch sample. Each decision is one short transient: a cycle
 of tracking, the sampling edge, and the first comparison half a cycle later.
+A decision is read 0.3 ns before the comparison's half cycle ends, and counts
+only if latch_p and latch_n are half the supply apart and agree with the
+outputs, because until then the set-reset latch holds its starting state.
 """
 
 import os
@@ -27,8 +30,10 @@ TAPS = " ".join(f"t{k}" for k in range(1, 32))
 
 BENCH = """\
 * A threshold moves by up to 2 mV with the step of trapezoidal integration, so
-* the decisions use Gear with steps of at most 50 ps.
+* the decisions use Gear with steps of at most 50 ps. KLU gave the same figures
+* on two seeds at tt in 7 % less CPU time.
 .options method=gear
+.options klu
 
 *-------------------------------------------------------------------------------
 * Supplies, 0.5 Ohm and 1 nH feeds
@@ -135,10 +140,12 @@ class FrontEnds:
         self.session.transient(50e-12, self.stop)
         decisions = {}
         for channel in "ab":
-            level = self.session.final_value(f"decision_{channel}")
-            if 0.2 * self.vdd < level < 0.8 * self.vdd:
-                raise SpiceError(f"channel {channel} undecided at {level:.3f} V")
-            decisions[channel] = 1 if level > self.vdd / 2 else 0
+            try:
+                decisions[channel] = self.session.comparator_decision(
+                    f"decision_{channel}", f"decision_{channel}_n", f"xcomparator_{channel}", self.vdd)
+            except SpiceError as error:
+                raise SpiceError(f"channel {channel} at {self.inputs[channel] * 1e3:.4f} mV, "
+                                 f"code {self.codes[channel]}: {error}") from None
             self.known[(channel, self.inputs[channel], self.codes[channel])] = decisions[channel]
         self.session.command("destroy all")
         self.runs += 1

@@ -63,7 +63,7 @@ xflopn   clk outn  vss vss vdd vdd  outn_reg  sky130_fd_sc_hd__dfxtp_1
 *-------------------------------------------------------------------------------
 * Probes
 *-------------------------------------------------------------------------------
-.save v(clk) v(outp) v(outn)
+.save v(clk) v(outp) v(outn) v(xdut.latch_p) v(xdut.latch_n)
 
 *-------------------------------------------------------------------------------
 * Control
@@ -71,7 +71,11 @@ xflopn   clk outn  vss vss vdd vdd  outn_reg  sky130_fd_sc_hd__dfxtp_1
 * The threshold at each trim code comes from a bisection on inp - inn. Both
 * ends of the +-20.48 mV bracket are decided first, and the search stops with
 * an error if they agree or are inverted. Eleven halvings leave 0.02 mV, and
-* each decision is one clock cycle from the reset operating point. Then
+* each decision is one transient from the reset operating point, read at 5 ns,
+* 4.7 ns after the clock edge, since a probe a few microvolts from the
+* threshold can resolve later than 3.2 ns at ss_cold. A read whose latch_p and
+* latch_n lie less than half the supply apart, or on the other side from the
+* outputs, stops the search. Then
 * threshold + 1.2 mV and threshold - 1.2 mV each get two cycles: the first sets
 * the opposite decision with 20 mV, the second is timed from clk at half supply
 * to outp at half supply. The measures are sent to /dev/null, because their
@@ -112,11 +116,26 @@ repeat 3
     let level_n = common - probe / 2
     alter vinp dc = level_p
     alter vinn dc = level_n
-    tran 50p 3.2n 0 50p
+    tran 50p 5n 0 50p
     let final = length(time) - 1
+    let reached = time[final]
+    if reached lt 5e-9 * 0.999
+      echo "error: the transient stopped at $&reached s at trim case $&case"
+      quit 1
+    end
     let margin = v(outp)[final] - v(outn)[final]
+    let split = v(xdut.latch_p)[final] - v(xdut.latch_n)[final]
     set margin_text = "$&margin"
+    set split_text = "$&split"
     destroy all
+    if abs($split_text) lt supply / 2
+      echo "error: latch_p - latch_n is $split_text V at the read instant, unresolved, at trim case $&case and $&probe V"
+      quit 1
+    end
+    if ($split_text gt 0) ne ($margin_text gt 0)
+      echo "error: the outputs disagree with latch_p - latch_n = $split_text V at trim case $&case and $&probe V"
+      quit 1
+    end
     let decision = $margin_text gt 0
     if trial eq 0
       let low_decision = decision

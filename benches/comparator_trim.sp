@@ -16,7 +16,9 @@ comparator offset at every trim code
 vsupply  vdd_feed  0         {vdd}
 rsupply  vdd_feed  vdd_mid   0.5
 lsupply  vdd_mid   vdd       1n
-vground  vss       0         0
+vground  vss_feed  0         0
+rground  vss_feed  vss_mid   0.5
+lground  vss_mid   vss       1n
 
 * clock through a kit buffer, first rising edge near 0.3 ns
 vclock   clk_src   0         pulse(0 {vdd} 0.2n {tedge} {tedge} {tclk/2-tedge} {tclk})
@@ -52,6 +54,7 @@ xloadn   outn      vss vss vdd vdd  outn_buf  sky130_fd_sc_hd__buf_1
 * Time steps of 0.1 ns moved single thresholds by up to 0.3 mV. Gear
 * integration with steps of at most 50 ps agrees with 10 ps steps to 0.02 mV.
 .option method=gear
+.option klu
 
 * Each decision starts from the reset operating point, where the set-reset
 * latch would otherwise sit balanced. Start it at outp low.
@@ -60,7 +63,7 @@ xloadn   outn      vss vss vdd vdd  outn_buf  sky130_fd_sc_hd__buf_1
 *-------------------------------------------------------------------------------
 * Probes
 *-------------------------------------------------------------------------------
-.save v(outp) v(outn)
+.save v(outp) v(outn) v(xdut.latch_p) v(xdut.latch_n)
 
 *-------------------------------------------------------------------------------
 * Control
@@ -73,10 +76,16 @@ xloadn   outn      vss vss vdd vdd  outn_buf  sky130_fd_sc_hd__buf_1
 * ends decide alike the prediction was off, and the code is searched again over
 * +-1.28 mV about the code before it in nine decisions, which holds any step
 * the trim_step row can pass. Ends that still decide alike stop the search.
-* Every bracket ends 0.02 mV wide. One decision is one clock cycle from the
-* reset operating point.
+* Every bracket ends 0.02 mV wide.
+*
+* Each decision is one transient from the reset operating point, read at 5 ns,
+* 4.7 ns after the clock edge. At ss_cold a probe a few microvolts from the
+* threshold resolved as late as 3.8 ns, so a read at 3.2 ns showed the preset
+* of the set-reset latch. Every read also needs latch_p and latch_n at least
+* half the supply apart and on the side of the outputs, or the search stops.
 .control
 let supply = @vsupply[dc]
+let read_time = 5e-9
 let common = @vinn[dc]
 let offset = vector(32) * 0
 let index  = 0
@@ -130,16 +139,26 @@ repeat 32
       let level_n = common - probe / 2
       alter vinp dc = level_p
       alter vinn dc = level_n
-      tran 50p 3.2n 0 50p
+      tran 50p $&read_time 0 50p
       let final = length(time) - 1
       let reached = time[final]
-      if reached lt 3.2e-9 * 0.999
+      if reached lt read_time * 0.999
         echo "error: the transient stopped at $&reached s at trim code positive $&positive magnitude $&magnitude"
         quit 1
       end
       let margin = v(outp)[final] - v(outn)[final]
+      let split = v(xdut.latch_p)[final] - v(xdut.latch_n)[final]
       set margin_text = "$&margin"
+      set split_text = "$&split"
       destroy all
+      if abs($split_text) lt supply / 2
+        echo "error: latch_p - latch_n is $split_text V at the read instant, unresolved, at trim code positive $&positive magnitude $&magnitude and $&probe V"
+        quit 1
+      end
+      if ($split_text gt 0) ne ($margin_text gt 0)
+        echo "error: the outputs disagree with latch_p - latch_n = $split_text V at trim code positive $&positive magnitude $&magnitude and $&probe V"
+        quit 1
+      end
       let decision = $margin_text gt 0
       if trial eq 0
         let low_decision = decision

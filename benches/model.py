@@ -93,8 +93,8 @@ def run_batch(deck_text, folder, name):
 
 def start_converter(header, netlist, root, folder):
     """adc_dc's deck cut to four of its levels, one of each sign near zero and near full scale."""
-    replace = [("tran 50p 1883.3n 0 75p",
-                f"tran 50p {(4 + 12 * (len(CONVERTER_LEVELS) + 1) + 1) * PERIOD * 1e9:.1f}n 0 75p"),
+    replace = [("tran 50p 1883.3n 0 150p",
+                f"tran 50p {(4 + 12 * (len(CONVERTER_LEVELS) + 1) + 1) * PERIOD * 1e9:.1f}n 0 150p"),
                ("\nrepeat 8\n", f"\nrepeat {len(CONVERTER_LEVELS)}\n")]
     for index, (old, new) in enumerate(CONVERTER_LEVELS):
         replace.append((f".param level{index} = {old}", f".param level{index} = {new}"))
@@ -132,6 +132,7 @@ model front end: one channel on the shared string
 .include {netlist}
 .include {root}/cells/channel.spice
 .options method=gear
+.options klu
 
 vsupply   vdd_source   0  {{vdd}}
 rsupply   vdd_source   vdd_feed   0.5
@@ -224,13 +225,16 @@ class FrontEnd:
         """Decision of the first comparison, at the mid code."""
         self._set_input(vd)
         self._set_move(512)
-        self.session.command("save decision")
+        self.session.command("save decision xchannel.decision_n xchannel.xcomparator.latch_p "
+                             "xchannel.xcomparator.latch_n")
         self.session.transient(50e-12, self.sample + PERIOD - 0.3e-9)
-        level = self.session.final_value("decision")
+        try:
+            decided = self.session.comparator_decision("decision", "xchannel.decision_n",
+                                                       "xchannel.xcomparator", self.vdd)
+        except SpiceError as error:
+            raise SpiceError(f"{error}, for {vd * 1e3:.4f} mV") from None
         self.session.command("destroy all")
-        if 0.2 * self.vdd < level < 0.8 * self.vdd:
-            raise SpiceError(f"undecided at {level:.3f} V for {vd * 1e3:.4f} mV")
-        return 1 if level > self.vdd / 2 else 0
+        return decided
 
 
 # ------------------------------------------------------------------------------

@@ -122,9 +122,12 @@ xvdd_decap  vdd   vss  vdd_decap
 *-------------------------------------------------------------------------------
 * The sine record holds frames 0 to 65, and its held difference is read 6.5 ns
 * after track falls, at 50 ns + k * 200 ns on the 0.5 ns grid. Two frames
-* charge the boot capacitors first. The step run takes four frames at
-* alternate full-scale levels, so each side meets a full-scale step from both
-* directions with the previous sample still on its top plate.
+* charge the boot capacitors first. The step run takes six frames at
+* alternate full-scale levels. Frames 2 and 3 each meet a full-scale step
+* between windows with the previous sample still on the top plates. Frames 4
+* and 5 take steps at the start and in the middle of the window, as the other
+* channel's step between its samples would, so each switch sees a rising and
+* a falling input at both places while it tracks.
 
 .control
 define vmax(a, b) (a + b + abs(a - b)) / 2
@@ -176,17 +179,33 @@ wrdata switch_sfdr_samples.txt held
 * Full-scale steps
 *-------------------------------------------------------------------------------
 
-* side p at +0.6, +0.6, -0.6 and +0.6 V in frames 0 to 3
-* The input multiplexer switches half way between two tracking phases, with a
-* 1 ns edge, so the new level has settled when track rises.
+* side p levels, side n the mirror, track high from 10 to 43.5 ns of a frame
+*
+*   Edge       Side p            Place
+*   300 ns     +0.6 to -0.6 V    between windows 1 and 2
+*   500 ns     -0.6 to +0.6 V    between windows 2 and 3
+*   810 ns     +0.6 to -0.6 V    start of window 4
+*   826 ns     -0.6 to +0.6 V    middle of window 4
+*   900 ns     +0.6 to -0.6 V    between windows 4 and 5
+*   1010 ns    -0.6 to +0.6 V    start of window 5
+*   1026 ns    +0.6 to -0.6 V    middle of window 5
+*
+* Every edge takes 1 ns at the source, taken as a full-scale change of the
+* input multiplexer, and the 200 Ohm and 1 pF per side slow it further. Edges
+* of 0.2 ns inside the window raised the gate's lead over the input from
+* 1.841 V to 1.865 V at ff_hot.
 alter @vsine_p[sin] = [ 0 0 1meg ]
 alter @vsine_n[sin] = [ 0 0 1meg ]
-alter @vstep_p[pwl] = [ 0  0.6 300n  0.6 301n -0.6 500n -0.6 501n  0.6 ]
-alter @vstep_n[pwl] = [ 0 -0.6 300n -0.6 301n  0.6 500n  0.6 501n -0.6 ]
-tran 0.5n 700n 0 1n
+alter @vstep_p[pwl] = [ 0  0.6  300n  0.6  301n -0.6  500n -0.6  501n  0.6
++                       810n  0.6  811n -0.6  826n -0.6  827n  0.6  900n  0.6  901n -0.6
++                       1010n -0.6 1011n  0.6 1026n  0.6 1027n -0.6 ]
+alter @vstep_n[pwl] = [ 0 -0.6  300n -0.6  301n  0.6  500n  0.6  501n -0.6
++                       810n -0.6  811n  0.6  826n  0.6  827n -0.6  900n -0.6  901n  0.6
++                       1010n  0.6 1011n -0.6 1026n -0.6 1027n  0.6 ]
+tran 0.5n 1060n 0 1n
 set step_plot = "$curplot"
 let last = time[length(time) - 1]
-if last < 699n
+if last < 1059n
   echo "switch_sfdr: step run stopped at $&last s"
   quit 1
 end
@@ -206,97 +225,153 @@ setplot $step_plot
 *-------------------------------------------------------------------------------
 * Device stress, both switches, both runs
 *-------------------------------------------------------------------------------
-* One entry for each device of bootstrap_switch, in its order.
+* Each part of the record prints its worst device, terminal pair and time, and
+* the figures take the worst over all parts. The step run's parts run from one
+* edge to the next.
 
-foreach run $sine_plot $step_plot
-  setplot $run
-  let vgs = 0
-  let vgd = 0
-  let vds = 0
+set part_plot  = ( $sine_plot $step_plot $step_plot $step_plot $step_plot
++                  $step_plot $step_plot $step_plot $step_plot )
+set part_start = ( 0  0     300n  500n  810n  826n  900n  1010n 1026n )
+set part_end   = ( 1  300n  500n  810n  826n  900n  1010n 1026n 1     )
+set part_name  = ( "sine record" "step run before its first edge"
++                  "300 ns edge between windows, p falling"
++                  "500 ns edge between windows, p rising"
++                  "810 ns edge at the start of window 4, p falling"
++                  "826 ns edge in the middle of window 4, p rising"
++                  "900 ns edge between windows, p falling"
++                  "1010 ns edge at the start of window 5, p rising"
++                  "1026 ns edge in the middle of window 5, p falling" )
+
+* bootstrap_switch devices in order, xcb aside
+set devices    = ( xpi xni xtbc xct xcbn xsw xin xzp xzn xzg xzt xcascode xdischarge xmain )
+set terms      = ( gs gd ds )
+set term_words = ( gate-source gate-drain drain-source )
+
+setplot new
+set result_plot = "$curplot"
+let vgs_max_v         = 0
+let vgd_max_v         = 0
+let vds_max_v         = 0
+let stress_max_v      = 0
+let step_stress_max_v = 0
+set worst_where       = "nowhere"
+
+foreach part 1 2 3 4 5 6 7 8 9
+  setplot $part_plot[$part]
+  let inside = (time ge $part_start[$part]) * (time lt $part_end[$part])
+  let part_worst = 0
+  let part_time  = 0
+  set part_where = "nowhere"
+  let part_boost = 0
+
+  * A vector named track would replace the node's own, v(track), and spoil the
+  * next side and part, so the track signal goes by track_level.
   foreach side p n
-    let ground    = v(vss)
-    let supply    = v(vdd) - ground
-    let track     = v(track) - ground
-    let vin       = v(in_$side) - ground
-    let vout      = v(top_$side) - ground
-    let gate      = v(xsw_{$side}.gate) - ground
-    let top       = v(xsw_{$side}.boot_top) - ground
-    let bottom    = v(xsw_{$side}.boot_bottom) - ground
-    let z         = v(xsw_{$side}.z) - ground
-    let trackb    = v(xsw_{$side}.trackb) - ground
-    let discharge = v(xsw_{$side}.discharge) - ground
+    let ground      = v(vss)
+    let supply      = (v(vdd) - ground) * inside
+    let track_level = (v(track) - ground) * inside
+    let vin         = (v(in_$side) - ground) * inside
+    let vout        = (v(top_$side) - ground) * inside
+    let gate        = (v(xsw_{$side}.gate) - ground) * inside
+    let top         = (v(xsw_{$side}.boot_top) - ground) * inside
+    let bottom      = (v(xsw_{$side}.boot_bottom) - ground) * inside
+    let z           = (v(xsw_{$side}.z) - ground) * inside
+    let trackb      = (v(xsw_{$side}.trackb) - ground) * inside
+    let discharge   = (v(xsw_{$side}.discharge) - ground) * inside
 
     * xpi
-    let vgs = vmax(vgs, abs(track - supply))
-    let vgd = vmax(vgd, abs(track - trackb))
-    let vds = vmax(vds, abs(trackb - supply))
+    let xpi_gs        = abs(track_level - supply)
+    let xpi_gd        = abs(track_level - trackb)
+    let xpi_ds        = abs(trackb - supply)
     * xni
-    let vgs = vmax(vgs, abs(track))
-    let vgd = vmax(vgd, abs(track - trackb))
-    let vds = vmax(vds, abs(trackb))
+    let xni_gs        = abs(track_level)
+    let xni_gd        = abs(track_level - trackb)
+    let xni_ds        = abs(trackb)
     * xtbc
-    let vgs = vmax(vgs, abs(trackb))
+    let xtbc_gs       = abs(trackb)
+    let xtbc_gd       = abs(trackb)
+    let xtbc_ds       = 0 * trackb
     * xct
-    let vgs = vmax(vgs, abs(gate - supply))
-    let vgd = vmax(vgd, abs(gate - top))
-    let vds = vmax(vds, abs(top - supply))
+    let xct_gs        = abs(gate - supply)
+    let xct_gd        = abs(gate - top)
+    let xct_ds        = abs(top - supply)
     * xcbn
-    let vgs = vmax(vgs, abs(trackb))
-    let vgd = vmax(vgd, abs(trackb - bottom))
-    let vds = vmax(vds, abs(bottom))
+    let xcbn_gs       = abs(trackb)
+    let xcbn_gd       = abs(trackb - bottom)
+    let xcbn_ds       = abs(bottom)
     * xsw
-    let vgs = vmax(vgs, abs(z - top))
-    let vgd = vmax(vgd, abs(z - gate))
-    let vds = vmax(vds, abs(gate - top))
+    let xsw_gs        = abs(z - top)
+    let xsw_gd        = abs(z - gate)
+    let xsw_ds        = abs(gate - top)
     * xin
-    let vgs = vmax(vgs, abs(gate - bottom))
-    let vgd = vmax(vgd, abs(gate - vin))
-    let vds = vmax(vds, abs(vin - bottom))
+    let xin_gs        = abs(gate - bottom)
+    let xin_gd        = abs(gate - vin)
+    let xin_ds        = abs(vin - bottom)
     * xzp
-    let vgs = vmax(vgs, abs(track - supply))
-    let vgd = vmax(vgd, abs(track - z))
-    let vds = vmax(vds, abs(z - supply))
+    let xzp_gs        = abs(track_level - supply)
+    let xzp_gd        = abs(track_level - z)
+    let xzp_ds        = abs(z - supply)
     * xzn
-    let vgs = vmax(vgs, abs(track - bottom))
-    let vgd = vmax(vgd, abs(track - z))
-    let vds = vmax(vds, abs(z - bottom))
+    let xzn_gs        = abs(track_level - bottom)
+    let xzn_gd        = abs(track_level - z)
+    let xzn_ds        = abs(z - bottom)
     * xzg
-    let vgs = vmax(vgs, abs(gate - bottom))
-    let vgd = vmax(vgd, abs(gate - z))
-    let vds = vmax(vds, abs(z - bottom))
+    let xzg_gs        = abs(gate - bottom)
+    let xzg_gd        = abs(gate - z)
+    let xzg_ds        = abs(z - bottom)
     * xzt
-    let vgs = vmax(vgs, abs(gate - top))
-    let vgd = vmax(vgd, abs(gate - z))
-    let vds = vmax(vds, abs(z - top))
+    let xzt_gs        = abs(gate - top)
+    let xzt_gd        = abs(gate - z)
+    let xzt_ds        = abs(z - top)
     * xcascode
-    let vgs = vmax(vgs, abs(supply - discharge))
-    let vgd = vmax(vgd, abs(supply - gate))
-    let vds = vmax(vds, abs(gate - discharge))
+    let xcascode_gs   = abs(supply - discharge)
+    let xcascode_gd   = abs(supply - gate)
+    let xcascode_ds   = abs(gate - discharge)
     * xdischarge
-    let vgs = vmax(vgs, abs(supply - track))
-    let vgd = vmax(vgd, abs(supply - discharge))
-    let vds = vmax(vds, abs(discharge - track))
+    let xdischarge_gs = abs(supply - track_level)
+    let xdischarge_gd = abs(supply - discharge)
+    let xdischarge_ds = abs(discharge - track_level)
     * xmain
-    let vgs = vmax(vgs, abs(gate - vin))
-    let vgd = vmax(vgd, abs(gate - vout))
-    let vds = vmax(vds, abs(vout - vin))
+    let xmain_gs      = abs(gate - vin)
+    let xmain_gd      = abs(gate - vout)
+    let xmain_ds      = abs(vout - vin)
+
+    * worst of this part, and the gate's lead over the input
+    let part_boost = vmax(part_boost, vecmax(gate - vin))
+    foreach device $devices
+      let {$result_plot}.vgs_max_v = vmax({$result_plot}.vgs_max_v, vecmax({$device}_gs))
+      let {$result_plot}.vgd_max_v = vmax({$result_plot}.vgd_max_v, vecmax({$device}_gd))
+      let {$result_plot}.vds_max_v = vmax({$result_plot}.vds_max_v, vecmax({$device}_ds))
+      foreach index 1 2 3
+        let peak = vecmax({$device}_{$terms[$index]})
+        if peak > part_worst
+          let part_worst = peak
+          let part_time  = vecmax(time * ({$device}_{$terms[$index]} ge peak))
+          set part_where = "xsw_{$side}.$device $term_words[$index]"
+        end
+      end
+    end
   end
-  let vgs_max = vecmax(vgs)
-  let vgd_max = vecmax(vgd)
-  let vds_max = vecmax(vds)
-  let stress_max = vmax(vgs_max, vmax(vgd_max, vds_max))
+
+  let part_time_ns = part_time * 1e9
+  echo "switch_sfdr: $part_name[$part]: $&part_worst V, $part_where at $&part_time_ns ns, gate at most $&part_boost V over the input"
+  let previous = {$result_plot}.stress_max_v
+  if part_worst > previous
+    let {$result_plot}.stress_max_v = part_worst
+    set worst_where = "$part_where at $&part_time_ns ns, $part_name[$part]"
+  end
+  if $part > 1
+    let {$result_plot}.step_stress_max_v = vmax({$result_plot}.step_stress_max_v, part_worst)
+  end
 end
 
 *-------------------------------------------------------------------------------
 * Figures
 *-------------------------------------------------------------------------------
 
-let vgs_max_v         = vmax({$sine_plot}.vgs_max, {$step_plot}.vgs_max)
-let vgd_max_v         = vmax({$sine_plot}.vgd_max, {$step_plot}.vgd_max)
-let vds_max_v         = vmax({$sine_plot}.vds_max, {$step_plot}.vds_max)
-let stress_max_v      = vmax({$sine_plot}.stress_max, {$step_plot}.stress_max)
-let step_stress_max_v = {$step_plot}.stress_max
+setplot $result_plot
 let step_settling_lsb = {$step_plot_linear}.step_settling_lsb
+echo "switch_sfdr: worst stress at $worst_where"
 echo "vgs_max_v = $&vgs_max_v"
 echo "vgd_max_v = $&vgd_max_v"
 echo "vds_max_v = $&vds_max_v"

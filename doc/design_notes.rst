@@ -70,6 +70,30 @@ showed them.
    the supply at the first point is off by more than 10 mV. The same corner
    then reads 1.746 V (switch_sfdr, schematic).
 
+1.9 Full-scale step inside a tracking window
+   A full-scale step between two samples of one channel lands inside the
+   other channel's tracking window, where the gate is fully boosted and the
+   boot capacitor's bottom plate follows a falling input only through the
+   weak xin (note 1.5). A lumped estimate put the gate 1.82 to 2.09 V above
+   the input there. switch_sfdr now also steps the input in both directions
+   at the start and in the middle of a tracking window, with a 1 ns edge at
+   the source. The gate led the input by at most 1.841 V at ff_hot, 1.799 V
+   at tt and 1.770 V at ss_cold, and 1.800 V and 1.678 V at ff and -40 C
+   with 1.89 V and 1.71 V (switch_sfdr, schematic with the extracted
+   comparator), about 0.3 V over the settled boost, so the switch was left as
+   it was. The middle of the window is the worse place at every corner. A
+   0.2 ns edge gave 1.865 V at ff_hot. The largest stress of any device is
+   1.924 V at ff, 1.89 V and -40 C, at the switch's first turn-on, and that
+   case is kept as a row in signoff/crossed.toml.
+
+1.10 Track vector in the stress bench
+   In ngspice ``let track = ...`` replaces the vector that ``v(track)``
+   names. Once switch_sfdr read its stress part by part, the later parts read
+   track as zero and showed a false 2.43 V from drain to source on the
+   discharge device at every turn-off (ff_hot). The vector is now named
+   track_level. In the earlier deck the same overwrite moved one figure by
+   0.1 mV and no stress maximum.
+
 2 Capacitor array
 =================
 
@@ -117,6 +141,32 @@ showed them.
    The kit's combined resistor model adds a head resistance to the body
    value, so segments of l = 4.2 um gave 9.9 kOhm in all and 145 uW. Segments
    of l = 5.3 um give 11.9 kOhm and 121 uW.
+
+3.4 Eight-tap move to the middle taps
+   A fine search moves side n's tree from tap 16 to tap 24 (0.6 to 0.9 V) at
+   falling edge 7, and fine_search left 0.410 LSB at the next decision at
+   ss_cold (code 568, schematic with the extracted comparator). The nodes
+   below the switched level already sit at the new tap, so the output and the
+   level-3 node charge through the whole path and the string, where neither
+   device of a gate conducts well near 0.9 V. Wider PMOS helped little,
+   because a 0.35 um device adds channel capacitance in step with its
+   conductance, and wider PMOS on levels 3 and 4 made the move slower (scratch
+   runs on one channel's trees and the string). Three attempts were run at
+   ss_cold. NMOS of 6 um on every level left 0.186 LSB, with dac_settling at
+   0.213 LSB. NMOS of 4 um on level 0 and 6 um on levels 1 to 4 left
+   0.199 LSB, with tap_sweep at 0.235 LSB. NMOS of 6 um on levels 1 to 3 and
+   4 um on levels 0 and 4 leave 0.202 LSB (fine_search), 0.228 LSB in
+   tap_sweep and 0.204 LSB in dac_settling, for 12.4 uW more from vdd
+   (adc_power at tt, 0.785 mW). Level 0 stays at 4 um because its 16 gates
+   on each select line set most of that power.
+
+3.5 Jump to tap 31 slowed by the wider NMOS
+   The jump between taps 0 and 31 charges every node of the new path, and
+   only the PMOS conducts at its end, so each added junction slows it. With
+   6 um NMOS at the output as well, tap_sweep read 0.235 LSB at ss_cold
+   (0.198 LSB before). NMOS of 8 um on levels 1 and 2 read 0.245 LSB, and
+   PMOS of 14 um on levels 3 and 4 read 0.253 LSB. With 4 um NMOS at the
+   output the jump reads 0.228 LSB (tap_sweep, ss_cold).
 
 4 Comparator
 ============
@@ -192,6 +242,48 @@ showed them.
    estimate itself is uncertain by about 13 %. The rows hold the rule as a
    pair, sigma at most 3.93 mV and range at least 2.121 x 3.93 = 8.34 mV,
    with about 2 % of margin on each.
+
+4.9 Decisions read before the latch had passed them on
+   comparator_trim and comparator_offset read outp - outn 2.9 ns after the
+   clock edge. At ss_cold a probe a few microvolts from the threshold
+   resolved as late as 3.82 ns (21 of 1140 decisions after 3.2 ns,
+   comparator_offset with 30 seeds read at 8 ns, extracted), while the
+   set-reset latch still showed its preset, so those probes read low and 20 of
+   the 32 trim thresholds at ss_cold came out 0.02 mV high. In one case
+   latch_p - latch_n was already 1.48 V while the outputs had not followed.
+   Every threshold search (comparator_trim, comparator_offset,
+   comparator_speed, channel_offset and the model's front end) now reads
+   4.7 ns after the clock edge or later, and fails when latch_p and latch_n
+   lie less than half the supply apart or on the other side from the
+   outputs. The range at ss_cold reads 8.48 mV instead of 8.50 mV.
+
+4.10 Trim cover at 3.6 sigma
+   Each mismatch sample of comparator_offset now finds its own trim range,
+   and the sigma of offset over range is 0.453 at ss_cold (cover 3.13 sigma
+   of the pair) and 0.362 at tt (3.91), against 0.3896 for the 3.6 sigma
+   goal (30 seeds, extracted). Three scratch attempts at ss_cold scaled the
+   input pair's area by 1.3 on the schematic, with the figures projected on
+   the extracted comparator by their ratio to the schematic base:
+
+   =================  =======  =======  =====  ========  ======================
+   Input pair         Sigma    Range    Cover  Step      Input C (evaluating)
+   =================  =======  =======  =====  ========  ======================
+   8/0.4 um, landed   3.82 mV  8.46 mV  3.13   0.94 mV   21.4 fF
+   10.4/0.4 um        3.34 mV  7.77 mV  3.29   0.84 mV   +6.2 fF
+   8/0.52 um          3.31 mV  9.06 mV  3.87   0.997 mV  +4.8 fF
+   9.15/0.455 um      3.32 mV  8.37 mV  3.56   0.92 mV   +5.4 fF
+   =================  =======  =======  =====  ========  ======================
+
+   Range is taken at ss_cold and step at ff_hot. Sigma scales with the pair's
+   area as expected, so all of it comes from the pair. The wider pair
+   loads the first-stage outputs and cuts the range below the trim_cover
+   row, and only the longer pair meets 3.6 sigma, with its step at ff_hot
+   3 uV under the trim_step limit. Each adds 4.8 to 6.2 fF at the input while
+   evaluating, by estimate about 0.5 to 0.7 LSB of gain error at the largest DC
+   level of the dc_codes row, which already spends 2.4 to 3.1 LSB there. Range and step
+   scale together, so a 1 mV step at ff_hot caps the range at ss_cold near
+   9.0 mV, where 3.6 sigma needs a sigma of at most 3.54 mV. The comparator
+   was left as it is, and the goal stands in signoff/pending.
 
 5 Logic and co-simulation
 =========================
@@ -361,6 +453,27 @@ showed them.
    0.625 mW against 0.593 mW), neither in less time. Halving the step cap to
    0.25 ns gave 0.7726 mW and reltol 1e-4 gave 0.7729 mW, against 0.7725 mW,
    so the landed settings stand and adc_power takes no looser tolerance.
+
+6.18 Step cap judged at the decision instants
+   The step cap of the whole-converter run was judged by the differential
+   top-plate voltage of both channels 0.1 ns before each of the 175 decision
+   instants of the adc_dc run, against a run with a 25 ps cap, trtol = 1 and
+   the default charge tolerance (31 CPU minutes at each corner). A 150 ps cap
+   stays within 0.019 LSB at tt, 0.044 LSB at ss_cold and 0.045 LSB at
+   ff_hot, inside the 0.05 LSB that the plan allows, and gives the landed
+   sixteen codes at every corner. It took 7.0 to 7.3 CPU minutes a corner
+   against 12.4 to 13.5 for the 75 ps cap (six runs side by side on eight
+   cores with other work), so adc_dc and the model's converter run take it.
+   The adc_dc deck also saves only the output word, data_valid and
+   data_channel. The model's run at tt then took 6.1 CPU minutes in all
+   (its converter run and block runs) under a load of about two, against
+   16.9 recorded before under a load of five to ten, with the same figures.
+
+6.19 Sparse solver in the threshold searches
+   The channel_offset search and the model's front end ran on ngspice's
+   sparse solver. KLU gave the same untrimmed and trimmed offsets, codes and
+   decision counts on two seeds at tt, in 241 s against 260 s for both
+   (signoff sim, two runs side by side), so both take it.
 
 7 Comparator layout
 ===================

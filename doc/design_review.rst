@@ -16,7 +16,11 @@ reading and arithmetic. A second reading of the plan later added the cases
 R2-1 to R2-3. After the first cut, a review of its netlists and of short
 benches rerun at ss_cold and ff_hot, and a review of the revised plan by
 arithmetic, added R3-1 to R3-15, and the review of the model, the
-measurement code and the logic added R4-1 to R4-9. Each row gives the failing case, its
+measurement code and the logic added R4-1 to R4-9. A review of the built
+converter, its model, logic and claims, and of the plan's sections on worst
+cases and the drawn channel, found R5-1 to R5-16, of which the worst cases,
+the comparator's reads and the CI time are covered here (R5-1 to R5-5,
+R5-12, R5-14 and R5-15). Each row gives the failing case, its
 severity, the fix and the run or test that covers it. A row whose cover is not
 built yet says so, and the missing part is listed in ``signoff/pending``.
 
@@ -361,3 +365,76 @@ The findings and their cover are listed in the table below.
      - Moderate
      - A planted channel B five cycles behind A.
      - The fault channel_b_five_behind, caught by logic_bench.
+   * - R5-1
+     - A conversion's fine search lands mid-string (tap 0 to 16, 16 to 24),
+       where the trees are weakest near 0.9 V, but tap_sweep stepped one tap a
+       cycle and dac_settling jumped only between taps 0 and 31. The move from
+       tap 16 to 24 left 0.410 LSB at the next decision at ss_cold.
+     - Serious
+     - fine_search drives both channels through whole fine searches on the
+       weakest taps and reads every decision. The trees' NMOS widened to
+       6 um on levels 1 to 3 and 4 um on levels 0 and 4, which leaves
+       0.202 LSB at ss_cold (design notes 3.4 and 3.5).
+     - fine_settling at ss_cold in CI, tt and ff_hot by ``make
+       fine-search-corners``; tap_settling and dac_settling rerun on the new
+       tree.
+   * - R5-2
+     - A full-scale step between two samples of one channel lands inside the
+       other channel's tracking window with the gate fully boosted, which no
+       bench stepped. A lumped estimate gave 1.82 to 2.09 V.
+     - Serious
+     - switch_sfdr steps the input both ways at the start and in the middle
+       of a tracking window. The gate leads the input by at most 1.841 V, so
+       the switch stands as it is (design note 1.9).
+     - switch_stress at every corner and at ff and -40 C with 1.71 V and
+       1.89 V (signoff/crossed.toml).
+   * - R5-3
+     - The trim cover took sigma at tt and range at ss_cold, with 2 % of
+       margin inside the 13 % scatter of a 30-sample sigma.
+     - Moderate
+     - Each comparator_offset sample finds its own trim range, and the
+       sigma of offset over range is held at tt and ss_cold, so each corner's
+       range covers three sigma with its own sigma.
+     - offset_sigma and trim_cover_sigma at tt and ss_cold, and the goal
+       trim_cover_sigma_goal printed.
+   * - R5-4
+     - CI took 268 to 274 CPU minutes, above the 200 that a 2-core machine
+       finishes in 120 minutes.
+     - Moderate
+     - A 150 ps step cap accepted within 0.045 LSB at every decision instant
+       of the whole-converter run (design note 6.18), KLU in the threshold
+       searches (6.19), and the new rows at their binding corner.
+     - The README's CPU table from the CI run.
+   * - R5-5
+     - The threshold searches read the set-reset latch at 3.2 ns, and at
+       ss_cold a probe near the threshold resolved as late as 3.82 ns, so
+       its preset was read as the decision.
+     - Moderate
+     - Every search reads 4.7 ns after the clock edge or later, and a read
+       whose latch_p and latch_n lie less than half the supply apart or on
+       the other side from the outputs fails the run (design note 4.9).
+     - comparator_trim, comparator_offset, comparator_speed, channel_offset
+       and the model, and tests/test_decision.py.
+   * - R5-12
+     - 3.6 sigma of cover cannot hold beside a 1 mV step at ff_hot with the
+       landed sigma, since range and step scale together.
+     - Minor
+     - Three sigma at each corner's own sigma is the row, and 3.6 sigma a
+       goal. The trade was worked out on three pairs of 1.3 times the area
+       (design note 4.10), and the comparator stands as it is.
+     - trim_cover_sigma_goal, printed and listed in ``signoff/pending``.
+   * - R5-14
+     - The new cases add CPU to a CI run already over its budget.
+     - Moderate
+     - fine_settling runs at ss_cold alone and trim_cover_sigma at tt and
+       ss_cold, with the levers of R5-4.
+     - The README's CPU table from the CI run.
+   * - R5-15
+     - Forcing both channels' fine searches at once would fail a row on a
+       state that the logic never makes.
+     - Minor
+     - fine_search runs the frames that the logic makes. Each channel's
+       fine search meets the other channel's return to 512, sampling edge
+       and coarse moves, and the other channel's fine moves meet this
+       channel's sampling edge and first coarse decisions.
+     - fine_settling, and fine_search's sample_shift figures.

@@ -9,11 +9,39 @@ mismatch sample, so the circuit stays loaded.
 """
 
 import ctypes
+import math
 from ctypes import CFUNCTYPE, POINTER, Structure, c_bool, c_char_p, c_double, c_int, c_short, c_void_p
 
 
 class SpiceError(RuntimeError):
     """ngspice reported an error or gave no result."""
+
+
+def latched_decision(output_p, output_n, latch_p, latch_n, supply):
+    """1 when a comparator decided high, from its levels at the read instant.
+
+    The set-reset latch shows its last state until the regenerative pair has
+    split and the buffers have passed it on. A pair less than half the supply
+    apart, outputs short of full swing, or outputs on the other side from the
+    pair raise SpiceError.
+    """
+    levels = (output_p, output_n, latch_p, latch_n, supply)
+    if not all(isinstance(level, (int, float)) and math.isfinite(level) for level in levels):
+        raise ValueError(f"levels {levels} are not all finite numbers")
+    if not supply > 0:
+        raise ValueError(f"supply {supply} V is not positive")
+
+    split = latch_p - latch_n
+    if abs(split) < supply / 2:
+        raise SpiceError(f"unresolved, latch_p - latch_n = {split:.3f} V at the read instant")
+    for level in (output_p, output_n):
+        if 0.2 * supply < level < 0.8 * supply:
+            raise SpiceError(f"undecided, an output at {level:.3f} V at the read instant")
+    decision = 1 if output_p > output_n else 0
+    if decision != (1 if split > 0 else 0):
+        raise SpiceError(f"outputs at {output_p:.3f} and {output_n:.3f} V disagree with "
+                         f"latch_p - latch_n = {split:.3f} V")
+    return decision
 
 
 class _VectorInfo(Structure):
@@ -99,3 +127,9 @@ class Session:
         if info.v_length < 1 or not info.v_realdata:
             raise SpiceError(f"vector {vector} is empty")
         return info.v_realdata[info.v_length - 1]
+
+    def comparator_decision(self, output_p, output_n, instance, supply):
+        """Decision of a comparator at the last point, checked against its latch."""
+        return latched_decision(self.final_value(output_p), self.final_value(output_n),
+                                self.final_value(f"{instance}.latch_p"),
+                                self.final_value(f"{instance}.latch_n"), supply)
