@@ -113,9 +113,16 @@ xvdd_decap  vdd   vss  vdd_decap
 * to its CPU budget.
 .option klu method=gear bypass=1
 
-* With bypass the operating point can settle on a false state (vdd at 1.59 V
-* and 0.24 A at ff and -40 C, 1.71 V), so the supplies and track are set.
+* With bypass the operating point can settle on a false state with every
+* inverter near mid supply (vdd at 1.59 V and 0.24 A at ff, -40 C and 1.71 V,
+* 1.75 V and 0.27 A at 1.89 V), so the supplies, track and the driven
+* controls are set.
 .nodeset v(vdd)={vdd} v(vss)=0 v(vref)={vref} v(track)=0
++        v(xsw_p.trackb)={vdd} v(xsw_n.trackb)={vdd}
++        v(bp4)={vdd} v(bp3)=0 v(bp2)=0 v(bp1)=0 v(bp0)=0
++        v(bn4)=0 v(bn3)={vdd} v(bn2)={vdd} v(bn1)={vdd} v(bn0)={vdd}
++        v(sp4)={vdd} v(sp3)={vdd} v(sp2)={vdd} v(sp1)={vdd} v(sp0)={vdd}
++        v(sn4)=0 v(sn3)=0 v(sn2)=0 v(sn1)=0 v(sn0)=0 v(clk_compare)=0
 
 *-------------------------------------------------------------------------------
 * Control
@@ -193,13 +200,16 @@ wrdata switch_sfdr_samples.txt held
 * Every edge takes 1 ns at the source, taken as a full-scale change of the
 * input multiplexer, and the 200 Ohm and 1 pF per side slow it further. Edges
 * of 0.2 ns inside the window raised the gate's lead over the input from
-* 1.841 V to 1.865 V at ff_hot.
+* 1.841 V to 1.865 V at ff_hot. The input starts at the common mode and
+* reaches full scale 5 ns before the first window, because an operating point
+* with the input at full scale settled on a false state at ff, -40 C and
+* 1.89 V.
 alter @vsine_p[sin] = [ 0 0 1meg ]
 alter @vsine_n[sin] = [ 0 0 1meg ]
-alter @vstep_p[pwl] = [ 0  0.6  300n  0.6  301n -0.6  500n -0.6  501n  0.6
+alter @vstep_p[pwl] = [ 0  0  5n  0.6  300n  0.6  301n -0.6  500n -0.6  501n  0.6
 +                       810n  0.6  811n -0.6  826n -0.6  827n  0.6  900n  0.6  901n -0.6
 +                       1010n -0.6 1011n  0.6 1026n  0.6 1027n -0.6 ]
-alter @vstep_n[pwl] = [ 0 -0.6  300n -0.6  301n  0.6  500n  0.6  501n -0.6
+alter @vstep_n[pwl] = [ 0  0  5n -0.6  300n -0.6  301n  0.6  500n  0.6  501n -0.6
 +                       810n -0.6  811n  0.6  826n  0.6  827n -0.6  900n -0.6  901n  0.6
 +                       1010n  0.6 1011n -0.6 1026n -0.6 1027n  0.6 ]
 tran 0.5n 1060n 0 1n

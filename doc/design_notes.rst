@@ -94,6 +94,18 @@ showed them.
    track_level. In the earlier deck the same overwrite moved one figure by
    0.1 mV and no stress maximum.
 
+1.11 False operating point at the fast cold crossing, high supply
+   The CI run of commit 090ca4d failed the new switch_stress row at ff,
+   1.89 V and -40 C, because the bench's own supply check fired. With bypass
+   on, the operating point of the step run, with the input at full scale at
+   time zero, had every inverter near mid supply, vdd at 1.75 V and 0.27 A
+   drawn. The same case had passed on the earlier tree, so it hangs on the
+   solver's path rather than on the circuit. The bench now also sets the
+   switches' trackb nodes and the array and tree controls with .nodeset, and
+   starts the step run's input at the common mode, reaching full scale 5 ns
+   before the first window. That case then reads 1.924 V and ff, 1.71 V and
+   -40 C reads 1.746 V, as before (switch_sfdr, schematic).
+
 2 Capacitor array
 =================
 
