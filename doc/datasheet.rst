@@ -119,13 +119,13 @@ The converter is specified over the conditions below.
 5 Electrical characteristics
 ============================
 
-The characteristics below come from ``signoff sim`` runs and CI runs of the
-converter's benches, whose commits the README's results table gives. Each figure names
-its bench, its corner and the netlist that gave it: the extracted comparator layout, the other blocks as schematic
-transistors with wire-load estimates, and the model fed with block runs at
-that corner. The corners are tt (1.8 V, 27 C), ss_cold (1.71 V, -40 C, high R
-and C) and ff_hot (1.89 V, 125 C, low R and C). Comparator figures are the
-worst of -40 and 125 C at each corner.
+The characteristics below come from the CI run of commit 626085a on a clean
+clone, unless the table names another run. Each figure names its bench, its
+corner and the netlist that gave it: the extracted comparator layout, the
+other blocks as schematic transistors with wire-load estimates, and the model
+fed with block runs at that corner. The corners are tt (1.8 V, 27 C), ss_cold
+(1.71 V, -40 C, high R and C) and ff_hot (1.89 V, 125 C, low R and C).
+Comparator figures are the worst of -40 and 125 C at each corner.
 
 .. list-table::
    :header-rows: 1
@@ -137,15 +137,15 @@ worst of -40 and 125 C at each corner.
      - Bench, corner, netlist
    * - SNDR at 0.9985 MHz, -0.5 dBFS, 10 MS/s
      - at least 57 dB
-     - 60.45 dB at ff_hot (60.69 at tt, 60.86 at ss_cold)
-     - model, every corner, from block runs, CI run of commit 9157d61
+     - 60.47 dB at ff_hot (60.72 at tt, 60.88 at ss_cold)
+     - model, every corner, from block runs
    * - SNDR at 4.89 MHz, -0.5 dBFS
      - printed
-     - 59.38 dB at ff_hot (59.82 at tt, 59.86 at ss_cold)
+     - 59.35 dB at ff_hot (59.86 at tt, 60.09 at ss_cold)
      - model, every corner, as above
    * - Tone at half the sample rate
      - printed
-     - 0.077 LSB at ff_hot (0.059 at tt, 0.044 at ss_cold)
+     - 0.076 LSB at ff_hot (0.057 at tt, 0.046 at ss_cold)
      - model, half the trim step as the channel difference, as above
    * - DC error, eight levels per channel
      - at most 4 LSB
@@ -157,7 +157,7 @@ worst of -40 and 125 C at each corner.
      - model, its own converter run at four levels
    * - Largest DNL at the capacitor bits
      - at most 0.5 LSB
-     - 0.163 LSB at ff_hot (0.136 at tt, 0.121 at ss_cold)
+     - 0.163 LSB at ff_hot (0.133 at tt, 0.117 at ss_cold)
      - dac_weights, schematic
    * - Comparator noise
      - at most 0.6 mV
@@ -169,40 +169,53 @@ worst of -40 and 125 C at each corner.
      - comparator_speed, extracted
    * - Trim step
      - at most 1 mV
-     - 0.94 mV at ff_hot (0.76 at tt, 0.61 at ss_cold)
+     - 0.94 mV at ff_hot (0.76 at tt, 0.60 at ss_cold)
      - comparator_trim, extracted
    * - Trim range, each sign
      - at least 8.34 mV
-     - 8.50 mV at ss_cold (10.70 at tt, 13.16 at ff_hot)
+     - 8.48 mV at ss_cold (10.70 at tt, 13.16 at ff_hot)
      - comparator_trim, extracted
    * - Comparator offset sigma
      - at most 3.93 mV
-     - 3.85 mV
-     - comparator_offset, tt, 30 seeds, extracted
+     - 3.855 mV at tt, 3.821 mV at ss_cold
+     - comparator_offset, 30 seeds, extracted
+   * - Trim cover, in sigma of the pair
+     - at least 3 (goal 3.6)
+     - 3.12 at ss_cold (3.90 at tt)
+     - comparator_offset, sqrt(2) over the sigma of offset over each seed's
+       own trim range, 30 seeds, extracted
    * - Channel offset difference after trim
      - at most 1 mV
      - 0.34 mV (0.23 mV at ss_cold)
      - channel_offset, ten seeds, schematic with the extracted comparator
+       (ss_cold by ``make channel-offset-cold`` on commit 2eadd14)
    * - Sampling switch SFDR, 1 MHz full scale
      - at least 68 dB
-     - 93.1 dB at ss_cold
+     - 87.7 dB at ss_cold
      - switch_sfdr, schematic
    * - Switch device voltage, sine and full-scale steps
      - at most 1.95 V
-     - 1.920 V at ff_hot
-     - switch_sfdr, schematic
+     - 1.920 V at ff_hot, 1.924 V at ff, 1.89 V and -40 C
+     - switch_sfdr with steps inside and outside a tracking window,
+       schematic
    * - DAC, tree and vref residue at a decision
      - at most 0.25 LSB
      - 0.204 LSB at ss_cold
      - dac_settling, schematic
+   * - Fine-search residue at a decision
+     - at most 0.25 LSB
+     - 0.202 LSB at ss_cold (0.063 at tt, 0.048 at ff_hot)
+     - fine_search, schematic (tt and ff_hot by ``make fine-search-corners``
+       on commit 090ca4d)
    * - Tap residue, every tap
      - at most 0.25 LSB
-     - 0.198 LSB at ss_cold
+     - 0.228 LSB at ss_cold
      - tap_sweep, schematic
 
 The whole specification is met at the three corners. The trim range stretch
-goal of 15 mV is not met (8.50 mV at ss_cold), because the step must stay
-below 1 mV at ff_hot while it shrinks by 0.65 times at ss_cold.
+goal of 15 mV is not met (8.48 mV at ss_cold), because the step must stay
+below 1 mV at ff_hot while it shrinks by 0.65 times at ss_cold, and the same
+tie keeps the trim cover at ss_cold short of its 3.6 sigma goal.
 
 6 SNDR budget
 =============
@@ -451,7 +464,8 @@ the channels every six cycles after that.
 
 Power is drawn from vdd and vref. The figure below comes from adc_power, the
 whole converter on transistors at tt with the routed logic (its clock tree,
-buffers and wire loads from the flow) over whole frames at 10 MS/s.
+buffers and wire loads from the flow) over whole frames at 10 MS/s, in the
+CI run of commit 626085a.
 
 .. list-table::
    :header-rows: 1
@@ -461,18 +475,20 @@ buffers and wire loads from the flow) over whole frames at 10 MS/s.
      - Power
      - Bench, corner
    * - vdd
-     - 0.593 mW
+     - 0.606 mW
      - adc_power, tt
    * - vref
-     - 0.179 mW
+     - 0.180 mW
      - adc_power, tt
    * - Total
-     - 0.773 mW (limit 0.8 mW)
+     - 0.785 mW (limit 0.8 mW)
      - adc_power, tt
 
 The routed logic draws about 0.17 mW more than the synthesised netlist
-(0.600 mW in all), from its clock tree, hold buffers and 1.27 pF of routed
-wire, which leaves 3.4 % of the limit.
+(0.600 mW in all on that netlist), from its clock tree, hold buffers and
+1.27 pF of routed wire. The tap trees' wider NMOS, which the fine searches
+need at ss_cold, add 12.4 uW to their select lines, which leaves 1.8 % of
+the limit.
 
 The comparator layout is shown below.
 

@@ -271,8 +271,8 @@ showed them.
 
 4.10 Trim cover at 3.6 sigma
    Each mismatch sample of comparator_offset now finds its own trim range,
-   and the sigma of offset over range is 0.453 at ss_cold (cover 3.13 sigma
-   of the pair) and 0.362 at tt (3.91), against 0.3896 for the 3.6 sigma
+   and the sigma of offset over range is 0.453 at ss_cold (cover 3.12 sigma
+   of the pair) and 0.362 at tt (3.90), against 0.3896 for the 3.6 sigma
    goal (30 seeds, extracted). Three scratch attempts at ss_cold scaled the
    input pair's area by 1.3 on the schematic, with the figures projected on
    the extracted comparator by their ratio to the schematic base:
@@ -280,16 +280,16 @@ showed them.
    =================  =======  =======  =====  ========  ======================
    Input pair         Sigma    Range    Cover  Step      Input C (evaluating)
    =================  =======  =======  =====  ========  ======================
-   8/0.4 um, landed   3.82 mV  8.46 mV  3.13   0.94 mV   21.4 fF
-   10.4/0.4 um        3.34 mV  7.77 mV  3.29   0.84 mV   +6.2 fF
-   8/0.52 um          3.31 mV  9.06 mV  3.87   0.997 mV  +4.8 fF
-   9.15/0.455 um      3.32 mV  8.37 mV  3.56   0.92 mV   +5.4 fF
+   8/0.4 um, landed   3.82 mV  8.46 mV  3.12   0.94 mV   21.4 fF
+   10.4/0.4 um        3.34 mV  7.77 mV  3.28   0.84 mV   +6.2 fF
+   8/0.52 um          3.31 mV  9.06 mV  3.85   0.997 mV  +4.8 fF
+   9.15/0.455 um      3.32 mV  8.37 mV  3.55   0.92 mV   +5.4 fF
    =================  =======  =======  =====  ========  ======================
 
-   Range is taken at ss_cold and step at ff_hot. Sigma scales with the pair's
+   Range is taken at ss_cold and step at ff_hot, and the cover is sqrt(2)
+   over the sigma of offset over range. Sigma scales with the pair's
    area as expected, so all of it comes from the pair. The wider pair
-   loads the first-stage outputs and cuts the range below the trim_cover
-   row, and only the longer pair meets 3.6 sigma, with its step at ff_hot
+   cuts the range below the trim_cover row, and only the longer pair meets 3.6 sigma, with its step at ff_hot
    3 uV under the trim_step limit. Each adds 4.8 to 6.2 fF at the input while
    evaluating, by estimate about 0.5 to 0.7 LSB of gain error at the largest DC
    level of the dc_codes row, which already spends 2.4 to 3.1 LSB there. Range and step
@@ -428,8 +428,12 @@ showed them.
    comparator benches 16, dac_weights 7 and the flow 8. The converter runs
    spend their time loading about 1180 MOSFETs at each of 27 000 points, a
    coarser step or bypass moved a code (note 6.12), and the power bench
-   takes no looser tolerance (note 6.17). The figure stands in
-   ``signoff/pending`` with its best value.
+   takes no looser tolerance (note 6.17). With the step cap judged at the
+   decision instants (note 6.18), KLU in the threshold searches (note 6.19)
+   and the small configurations run beside the converter's, the CI run of
+   commit 626085a took 158.7 CPU minutes and 28.1 minutes on eight cores,
+   with fine_search and comparator_offset at two corners added and nothing
+   else running on the machine.
 
 6.15 Trim search spent its decisions on the farther code
    channel_offset took 75 decisions a sample, about 5 s each. The search over

@@ -403,8 +403,10 @@ The findings and their cover are listed in the table below.
      - Moderate
      - A 150 ps step cap accepted within 0.045 LSB at every decision instant
        of the whole-converter run (design note 6.18), KLU in the threshold
-       searches (6.19), and the new rows at their binding corner.
-     - The README's CPU table from the CI run.
+       searches (6.19), the new rows at their binding corner, and the small
+       configurations run beside the converter's.
+     - The CI run of commit 626085a took 158.7 CPU minutes and 28.1 minutes
+       on eight cores, with each bench's time in the README's CPU table.
    * - R5-5
      - The threshold searches read the set-reset latch at 3.2 ns, and at
        ss_cold a probe near the threshold resolved as late as 3.82 ns, so
@@ -428,7 +430,8 @@ The findings and their cover are listed in the table below.
      - Moderate
      - fine_settling runs at ss_cold alone and trim_cover_sigma at tt and
        ss_cold, with the levers of R5-4.
-     - The README's CPU table from the CI run.
+     - The README's CPU table: fine_search 8.3 CPU minutes and
+       comparator_offset 9.6 at two corners, inside the 158.7 of the run.
    * - R5-15
      - Forcing both channels' fine searches at once would fail a row on a
        state that the logic never makes.

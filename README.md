@@ -78,114 +78,126 @@ The ports of the top cell are listed below.
 
 ## 3 Results
 
-The results are listed in the table below. Each figure names the bench, the
-corner and the netlist that gave it. Most come from `signoff sim` runs of
-commit 2eadd14 one bench at a time (switch_sfdr of commit 7c4d67a, which
-changes only its operating point). The model (with the dac_weights run it
-holds), adc_power on the routed logic and the logic benches come from
-`signoff sim` runs of commit e7d0bf2 (the model at ss_cold of commit c7d7e2c,
-which changes only its error helpers). The CI runs of commits 1a8db36 and
-a17442b gave the same figures for every row. The CI run of commit 9157d61,
-whose trim and offset searches take fewer decisions, gave the same trim codes
-and the figures of every row but channel_offset, channel_offset_untrimmed and
-model_sndr, which the table gives from that run. The
-comparator is the extracted layout in every bench that holds it, and every
-other block is schematic transistors with wire-load estimates. Comparator
-figures are the worst of both ends of the temperature range at each corner,
-and mismatch figures come from fixed seeds at tt. `signoff/pending` lists
-every row that is not met or not built. It holds no binding row of the
-specification, only the trim range stretch goal, the CI run's CPU time and
-the whole-converter run's CPU time, each over its aim.
+The results are listed in the table below. Unless the Run column says
+otherwise, each figure comes from the CI run of commit 626085a on a clean
+clone with an empty HOME, and names the bench, the corner and the netlist
+that gave it. The comparator is the extracted layout in every bench that
+holds it, and every other block is schematic transistors with wire-load
+estimates. Comparator figures are the worst of both ends of the temperature
+range at each corner, and mismatch figures come from fixed seeds.
+`signoff/pending` lists every row that is not met or not built. It holds no
+binding row of the specification, only the trim range stretch goal and the
+project's 3.6 sigma trim cover goal.
 
 | Row | Limit | Figure | Run (bench, corner, netlist) |
 |---|---|---|---|
 | convert_typical | at most 4 LSB | 3 LSB, both channels | adc_dc, tt, schematic with the extracted comparator and co-simulated logic |
 | dc_codes | at most 4 LSB | 3 LSB at tt and ff_hot, 2 LSB at ss_cold | adc_dc, each corner, as above |
-| power | at most 0.8 mW | 0.773 mW (vdd 0.593, vref 0.179) | adc_power, tt, schematic with the extracted comparator and the routed logic with its wire loads |
+| power | at most 0.8 mW | 0.785 mW (vdd 0.606, vref 0.180) | adc_power, tt, schematic with the extracted comparator and the routed logic with its wire loads |
 | comparator_noise | at most 0.6 mV | 0.295 mV, .noise estimate | comparator_noise, ff_hot at 125 C, extracted |
 | comparator_noise_stretch | at most 0.4 mV | 0.295 mV, .noise estimate | comparator_noise, ff_hot at 125 C, extracted |
 | comparator_resolve | at most 3 ns | 2.43 ns | comparator_speed, ss_cold at 125 C, extracted |
-| trim_step | at most 1 mV | 0.94 mV (0.76 at tt, 0.61 at ss_cold) | comparator_trim, ff_hot, extracted |
-| trim_range (stretch) | at least 15 mV | 8.50 mV, not met | comparator_trim, ss_cold, extracted |
-| trim_cover (project) | at least 8.34 mV | 8.50 mV (10.70 at tt, 13.16 at ff_hot) | comparator_trim, ss_cold, extracted |
-| offset_sigma (project) | at most 3.93 mV | 3.85 mV | comparator_offset, tt, 30 seeds, extracted |
-| channel_offset | at most 1 mV | 0.059 to 0.340 mV | channel_offset, tt, ten seeds, schematic with the extracted comparator, CI run of commit 9157d61 |
+| trim_step | at most 1 mV | 0.94 mV (0.76 at tt, 0.60 at ss_cold) | comparator_trim, ff_hot, extracted |
+| trim_range (stretch) | at least 15 mV | 8.48 mV, not met | comparator_trim, ss_cold, extracted |
+| trim_cover (project) | at least 8.34 mV | 8.48 mV (10.70 at tt, 13.16 at ff_hot) | comparator_trim, ss_cold, extracted |
+| offset_sigma (project) | at most 3.93 mV | 3.855 mV at tt, 3.821 mV at ss_cold | comparator_offset, 30 seeds, extracted |
+| trim_cover_sigma (project) | at most 0.4714 | 0.453 at ss_cold (0.362 at tt), a cover of 3.12 and 3.90 sigma of the pair | comparator_offset, sigma of offset over each seed's own trim range, 30 seeds, extracted |
+| trim_cover_sigma_goal (project, stretch) | at most 0.3896 | 0.453 at ss_cold, not met | as above |
+| channel_offset | at most 1 mV | 0.059 to 0.340 mV | channel_offset, tt, ten seeds, schematic with the extracted comparator |
 | channel_offset_untrimmed | printed | 0.098 to 4.49 mV, within 0.05 mV | channel_offset, tt, ten seeds, as above |
-| switch_sfdr | at least 68 dB | 93.1 dB (100.2 at tt, 98.4 at ff_hot) | switch_sfdr, ss_cold, schematic with the extracted comparator, commit 7c4d67a |
-| switch_stress (project) | at most 1.95 V | 1.920 V (1.835 at tt, 1.757 at ss_cold) | switch_sfdr with full-scale steps, ff_hot, as above |
-| dac_settling (project) | at most 0.25 LSB | 0.204 LSB (0.039 at tt, 0.042 at ff_hot) | dac_settling, ss_cold, schematic with the extracted comparator |
-| tap_settling (project) | at most 0.25 LSB | 0.198 LSB (0.045 at tt, 0.072 at ff_hot) | tap_sweep, ss_cold, as above |
-| dac_dnl (project) | at most 0.5 LSB | 0.163 LSB at ff_hot (0.136 at tt, 0.121 at ss_cold) | dac_weights, every corner, schematic |
-| model_sndr | at least 57 dB | 60.45 dB at ff_hot (60.69 at tt, 60.86 at ss_cold) | model, every corner, from this corner's block runs, CI run of commit 9157d61 |
+| switch_sfdr | at least 68 dB | 87.7 dB (97.6 at tt, 96.4 at ff_hot) | switch_sfdr, ss_cold, schematic with the extracted comparator |
+| switch_stress (project) | at most 1.95 V | 1.920 V (1.836 at tt, 1.771 at ss_cold) | switch_sfdr with full-scale steps inside and outside a tracking window, ff_hot, as above |
+| dac_settling (project) | at most 0.25 LSB | 0.204 LSB (0.044 at tt, 0.046 at ff_hot) | dac_settling, ss_cold, schematic with the extracted comparator |
+| fine_settling (project) | at most 0.25 LSB | 0.202 LSB | fine_search, ss_cold, as above |
+| tap_settling (project) | at most 0.25 LSB | 0.228 LSB (0.057 at tt, 0.064 at ff_hot) | tap_sweep, ss_cold, as above |
+| dac_dnl (project) | at most 0.5 LSB | 0.163 LSB at ff_hot (0.133 at tt, 0.117 at ss_cold) | dac_weights, every corner, schematic |
+| model_sndr | at least 57 dB | 60.47 dB at ff_hot (60.72 at tt, 60.88 at ss_cold) | model, every corner, from this corner's block runs |
 | model_sndr_stretch | at least 58.5 dB | as above | as above |
 | model_agreement | at most 1 LSB | 1 LSB at tt and ss_cold, 0 at ff_hot | model against its own converter run at four levels, every corner |
-| logic_bench | 0 failures | 0 of 33633 checks in each of three runs | logic_bench, Icarus on the RTL and on the synthesised netlist |
+| logic_bench | 0 failures | 0 | logic_bench, Icarus on the RTL and on the synthesised netlist |
 | logic_reset | 0 unknown outputs | 0 | logic_bench, decisions unknown until their first evaluation |
 | logic_routing | 0 violations | 0 | logic_flow, stock OpenROAD flow |
-| logic_slack_slow | at least 0 ns | 0.319 ns (0.413 at ss_100C_1v60) | logic_flow, ss_n40C_1v60 with 5 % derate |
+| logic_slack_slow | at least 0 ns | 0.319 ns | logic_flow, ss_n40C_1v60 with 5 % derate |
 | logic_slack_fast | at least 0 ns | 0.123 ns | logic_flow, ff_n40C_1v95 with 5 % derate |
 
-The model also prints the SNDR near 4.9 MHz (59.38 to 59.86 dB) and the tone at half
-the sample rate, taking half the trim step of the corner as the channel
-difference (0.044 to 0.077 LSB), both from the CI run of commit 9157d61. logic_flow holds every DAC and tree control within 2.5 ns
-of the falling clock edge at ss_n40C_1v60 with derate (latest 2.08 ns without
-it, 1.01 ns at tt and 0.70 ns at ff_n40C_1v95), both track outputs leave
-dfrtn_1 registers, and the routed skew of their falling (sampling) edges is
-28.7 ps at worst.
+The cover in sigma of the pair is sqrt(2) divided by the trim_cover_sigma
+figure, and three sigma is the rule. The model also prints the SNDR near
+4.9 MHz (59.35 to 60.09 dB) and the tone at half the sample rate, taking half
+the trim step of the corner as the channel difference (0.046 to 0.076 LSB).
+logic_flow holds every DAC and tree control within 2.5 ns of the falling
+clock edge at ss_n40C_1v60 with derate (latest 2.08 ns without it, 1.01 ns at
+tt and 0.70 ns at ff_n40C_1v95), both track outputs leave dfrtn_1 registers,
+and the routed skew of their falling (sampling) edges is 28.7 ps at worst.
 
-The first data_valid of adc_dc comes at 368.0 ns (tt), 369.5 ns (ss_cold) and
-367.6 ns (ff_hot), with the first word of channel B's first complete frame
+fine_search runs both channels through interleaved frames whose fine
+searches land on the weakest taps (side n through taps 16, 24, 28, 26, 25 and
+side p through taps 23 to 27, and searches that end at taps 14 to 17), with
+the other channel sampling and taking its MSB down beside them. At ss_cold
+the worst fine decision leaves 0.202 LSB (the move from tap 16 to 24), the
+worst coarse decision beside the other channel's fine moves 0.122 LSB, and
+the other channel's fine moves shift a sample by at most 0.017 LSB.
+`make fine-search-corners` runs it at tt and ff_hot, which gave 0.063 and
+0.048 LSB on the tree of commit 090ca4d (`signoff sim`). At ss_cold switch_sfdr read 93.1 dB on the trees of commit 5d22629, 94.8 dB
+in the CI run of commit 090ca4d and 87.7 dB here, where only the trees and
+the bench's operating point changed. Its bypass holds the held samples
+within about 0.1 mV, some 82 dB below full scale, so the bench does not
+resolve figures far above that, and the limit is 68 dB.
+
+The first data_valid of adc_dc comes at 367.6 ns (tt), 369.6 ns (ss_cold) and
+368.0 ns (ff_hot), with the first word of channel B's first complete frame
 (366.7 ns plus the output delay). channel_offset at ss_cold
-(`make channel-offset-cold`, the same ten seeds, commit 2eadd14) gives 0.008 to 0.231 mV after
+(`make channel-offset-cold`, the same ten seeds, commit 2eadd14) gave 0.008 to 0.231 mV after
 the paired trim and 0.098 to 4.49 mV before it, with no channel at the end of
-its range.
+its range. comparator_offset at ff_hot (30 seeds, `signoff sim` on the
+working tree of commit 090ca4d) gave a sigma of 3.904 mV and a cover of 4.75
+sigma of the pair.
 
 Crossed corners were run once outside CI on each block's shortest bench, with
 the corners below (process, supply, temperature, passives). A case that
-failed was mended and stays as a row in `signoff/crossed.toml`. The DAC
-benches ran on commit 215ab2c, before the array's pull-downs were widened and
-the comparator was drawn, the comparator benches on the schematic comparator
-of commit ada577e, and switch_sfdr on commit 2eadd14.
+failed, or that sets the largest figure of its row, stays as a row in
+`signoff/crossed.toml`. The DAC benches ran on commit 215ab2c, before the
+array's pull-downs and the trees' NMOS were widened and the comparator was
+drawn, the comparator benches on the schematic comparator of commit ada577e,
+and switch_sfdr on commit 2eadd14 unless the table says otherwise.
 
 | Corner | Bench and figure | Result |
 |---|---|---|
-| ss, 1.71 V, 125 C | dac_settling | 0.477 LSB before the array's pull-downs were widened, 0.201 LSB after (signoff/crossed.toml, commit 2eadd14) |
+| ss, 1.71 V, 125 C | dac_settling | 0.477 LSB before the array's pull-downs were widened, 0.190 LSB on the tree of commit 090ca4d (signoff/crossed.toml, CI run of commit 626085a) |
 | ss, 1.71 V, 125 C | tap_sweep | 0.193 LSB |
 | ff, 1.71 V, -40 C | dac_settling, tap_sweep | 0.178 LSB, 0.045 LSB |
 | ff, 1.89 V, 125 C, high R and C | dac_settling, tap_sweep | 0.028 LSB, 0.075 LSB |
 | ss, 1.71 V, -40 C, low R and C | dac_settling, tap_sweep | 0.207 LSB, 0.079 LSB |
 | all four | comparator_trim, comparator_speed | step at most 0.83 mV, range at least 7.45 mV, decision at most 2.09 ns |
 | ss, 1.71 V, 125 C; ss, 1.71 V, -40 C, low R and C; ff, 1.89 V, 125 C, high R and C | switch_sfdr | stress 1.741, 1.758 and 1.921 V, SFDR 84.2, 84.3 and 93.8 dB |
-| ff, 1.71 V, -40 C | switch_sfdr | 2.171 V from a false operating point of the bench (vdd at 1.59 V), which now sets its supplies and fails on a false one; 1.746 V after that (commit 7c4d67a), kept in signoff/crossed.toml |
+| ff, 1.71 V, -40 C | switch_sfdr | 2.171 V from a false operating point of the bench (vdd at 1.59 V), which now sets its supplies and fails on a false one; 1.746 V with the steps inside a tracking window (signoff/crossed.toml, CI run of commit 626085a) |
+| ff, 1.89 V, -40 C | switch_sfdr | 1.924 V with the steps inside a tracking window, the largest stress of any corner, at the switch's first turn-on (signoff/crossed.toml, CI run of commit 626085a) |
 
-The time of each bench is listed below. The CPU times are single core and
-were measured on a machine under a load of five to ten processes on eight
-cores, which raises them. Where only the wall time of a run is known, the
-table says so. The whole CI run of commit 9157d61 took 53 minutes on eight
-cores and 268 CPU minutes of user time (274 for commit 8f517d5 with the
-same figures, 289 for commit a17442b, 279 for commit 1a8db36), above the 200 CPU minutes that would let a 2-core machine
-finish within CI's 120 minutes, so that figure stands open in
-`signoff/pending`. In that run each adc_dc took 18.3 to 18.5 minutes of wall
-time and each channel_offset sample about 6 minutes, with other runs
-sharing the eight cores.
+The CPU time of each bench in the CI run of commit 626085a is listed below,
+read from the kernel's user and system time of every process under each
+run's folder, sampled every 2 s. The whole run took 158.7 CPU minutes (user
+plus system, `/usr/bin/time -v`) and 28.1 minutes of wall time on eight
+cores, of which the samples cover 155.3 minutes. The machine ran nothing
+else.
 
-| Bench | Runs in CI | Time per run |
+| Bench | Runs in CI | CPU minutes in all |
 |---|---|---|
-| adc_dc | 3 | 13.5 CPU min at tt (807 s, the settings of commit 70f45b4, six runs side by side), against 14.7 min (882 s) without its charge tolerance in the same batch; 12.5 and 12.4 CPU min at ss_cold and ff_hot (750 and 745 s, three runs side by side) |
-| model | 3 | 16.9 CPU min at tt (1014 s, 10.0 min wall, commit 70f45b4, before the 5 mV offset bracket of commit 47ab8ed), its converter run of four levels (10.0 min) beside its block runs (front end 4.4 min, comparator_trim 1.2, dac_weights 1.3, switch 1.0), beside three power runs |
-| adc_power | 1 | 20.2 CPU min at tt on the routed logic (1209 s, commit 3f1c3df, its last 14 minutes beside a CI run), 12.5 CPU min before on the synthesised logic |
-| channel_offset | 10 samples | 4.0 CPU min a sample (241 and 245 s, 48 decisions, commit 09e1d94, eight runs side by side), 47 to 52 decisions a sample in CI; 75 decisions before |
-| comparator_offset | 30 samples | 6 s a sample |
-| comparator_noise | 3 | 5 s for both temperatures |
-| comparator_speed | 3 | 1.6 min for both temperatures |
-| comparator_trim | 3, and 3 in `signoff/comparator.toml` | 1.3 min |
-| dac_settling | 3, and 1 in `signoff/crossed.toml` | 3.4 to 4.1 min |
-| dac_weights | 3, and 3 for the planted fault | 1.2 CPU min at tt on a quiet machine (74 s, commit 3f1c3df) |
-| tap_sweep | 3, and 3 for the planted fault | 2.8 to 3.8 min |
-| switch_sfdr | 3, and 1 in `signoff/crossed.toml` | 4.0 min |
-| logic_bench | 1, and 1 for the planted fault | 3.3 s |
-| logic_flow | 1 | 6 s of timing; the flow itself runs once in `make all`, 7.8 CPU min |
-| `signoff/comparator.toml` DRC, LVS, extraction and fault | 1 | about 1 min |
+| model | 3 | 23.1, its converter run of four levels beside its block runs |
+| channel_offset | 10 samples | 22.8, 47 to 54 decisions a sample |
+| adc_dc | 3 | 22.0 |
+| adc_power | 1 | 14.2 |
+| comparator_offset | 30 samples at tt and at ss_cold | 9.6 |
+| tap_sweep | 3 | 8.8 |
+| fine_search | 1 (ss_cold) | 8.3 |
+| dac_settling | 3, and 1 in `signoff/crossed.toml` | 8.2 and 2.6 |
+| fault swapped_tree_selects | 3 runs of tap_sweep | 7.2 |
+| switch_sfdr | 3, and 2 in `signoff/crossed.toml` | 5.2 and 4.7 |
+| comparator_trim | 3, and 3 in `signoff/comparator.toml` | 3.3 and 4.2 |
+| comparator_speed | 3, both temperatures | 3.6 |
+| stock flow (openroad) | 1, in `make test` | 2.7 |
+| dac_weights | 3 | 1.8 |
+| fault missing_array_unit | 3 runs of dac_weights | 1.6 |
+| comparator_noise | 3, both temperatures | 0.3 |
+| logic_bench, logic_flow, fault channel_b_five_behind, the comparator's DRC, LVS and extraction, the tests and the builds | 1 each | about 3.5 together |
 
 ## 4 Use
 
@@ -209,15 +221,18 @@ synthesised logic, and the logic through the stock OpenROAD flow with its
 routed transistor netlist), runs `make test`, prints the pending list and then runs `signoff run` on every configuration in `signoff/`:
 `lofsartwin.toml` (every row of the specification, kind models),
 `comparator.toml` (the drawn comparator's DRC, LVS and trim step, kind analog)
-and `crossed.toml` (the crossed corner kept as a row).
+and `crossed.toml` (the crossed corners kept as rows). The two small
+configurations run beside the converter's, each to its own log, which
+`.ci/run` prints once all three have finished.
 
 Four planted faults run in CI, each a patch applied to a copy whose first
 lines say that it is a deliberate test bug. swapped_tree_selects exchanges the
-select inputs of levels 3 and 4 of tap_tree and fails tap_settling (a 16.5 LSB
-step error at tt). Run once in adc_dc at tt outside CI (commit 215ab2c), it
+select inputs of levels 3 and 4 of tap_tree and fails tap_settling (a 16.4 LSB
+step error at every corner in the CI run of commit 626085a, and 0.322 LSB in
+fine_search at ss_cold, run once outside CI on commit 090ca4d). Run once in adc_dc at tt outside CI (commit 215ab2c), it
 gave a 9 LSB error. missing_array_unit leaves one of the eight units of
-capacitor bit 3 out of the array and fails dac_dnl (33.2 LSB at tt, run
-outside CI on commit b435bae). The model takes its DAC weights from the same
+capacitor bit 3 out of the array and fails dac_dnl (33.2 LSB at every corner
+in the CI run of commit 626085a). The model takes its DAC weights from the same
 deck, so the fault moves the model's SNDR too, from 60.73 to 28.75 dB at tt
 (the model computed with that run's weights in place of those of an
 unpatched model run).
@@ -225,8 +240,9 @@ channel_b_five_behind runs channel B five cycles behind channel A and fails
 logic_bench. trim_unit_open removes the via that joins one bit-3 trim unit to
 drain_p in the layout, and fails LVS.
 
-Three records run outside CI as make targets. `make channel-offset-cold` runs
-channel_offset at ss_cold with the ten seeds of the row, `make layout`
+Four records run outside CI as make targets. `make channel-offset-cold` runs
+channel_offset at ss_cold with the ten seeds of the row, `make
+fine-search-corners` runs fine_search at tt and ff_hot, `make layout`
 redraws the comparator, and `make plots` draws the datasheet's spectrum,
 DNL and INL, and trim plots through the model and prints the pairs trimmed
 at tt read at the other corners (recorded in the datasheet, section 7).
