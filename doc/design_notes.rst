@@ -180,6 +180,16 @@ showed them.
    PMOS of 14 um on levels 3 and 4 read 0.253 LSB. With 4 um NMOS at the
    output the jump reads 0.228 LSB (tap_sweep, ss_cold).
 
+3.6 Jump to tap 31 at the hot slow crossing
+   The crossings were rerun on the wider tree (tap_sweep and fine_search,
+   schematic with the extracted comparator). At ss, 1.71 V and 125 C the jump
+   from tap 0 to tap 31 left 0.247 LSB in tap_sweep, against 0.193 LSB on the
+   earlier tree and 0.228 LSB at ss_cold, which meets the 0.25 LSB limit by
+   3 mLSB, so the case is kept as a row in signoff/crossed.toml. fine_search
+   read at most 0.160 LSB at the four crossings. No further widening was
+   tried, because note 3.5 shows each added junction slowing this jump and
+   the power row keeps 1.8 % of margin.
+
 4 Comparator
 ============
 
@@ -478,8 +488,9 @@ showed them.
    stays within 0.019 LSB at tt, 0.044 LSB at ss_cold and 0.045 LSB at
    ff_hot, inside the 0.05 LSB that the plan allows, and gives the landed
    sixteen codes at every corner. It took 7.0 to 7.3 CPU minutes a corner
-   against 12.4 to 13.5 for the 75 ps cap (six runs side by side on eight
-   cores with other work), so adc_dc and the model's converter run take it.
+   (six runs side by side on eight cores with other work), where the 75 ps
+   cap took 12.4 to 13.5 in the runs of note 6.16, so adc_dc and the model's
+   converter run take it.
    The adc_dc deck also saves only the output word, data_valid and
    data_channel. The model's run at tt then took 6.1 CPU minutes in all
    (its converter run and block runs) under a load of about two, against

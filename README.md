@@ -158,15 +158,20 @@ failed, or that sets the largest figure of its row, stays as a row in
 `signoff/crossed.toml`. The DAC benches ran on commit 215ab2c, before the
 array's pull-downs and the trees' NMOS were widened and the comparator was
 drawn, the comparator benches on the schematic comparator of commit ada577e,
-and switch_sfdr on commit 2eadd14 unless the table says otherwise.
+and switch_sfdr on commit 2eadd14 unless the table says otherwise. The runs
+on the tree of commit 626085a are `signoff sim` runs of fine_search and
+tap_sweep at the four crossings, from a copy of `signoff/crossed.toml` with
+the two crossings of the passives added, and the kept rows come again from
+the CI run.
 
 | Corner | Bench and figure | Result |
 |---|---|---|
 | ss, 1.71 V, 125 C | dac_settling | 0.477 LSB before the array's pull-downs were widened, 0.190 LSB on the tree of commit 090ca4d (signoff/crossed.toml, CI run of commit 626085a) |
-| ss, 1.71 V, 125 C | tap_sweep | 0.193 LSB |
-| ff, 1.71 V, -40 C | dac_settling, tap_sweep | 0.178 LSB, 0.045 LSB |
-| ff, 1.89 V, 125 C, high R and C | dac_settling, tap_sweep | 0.028 LSB, 0.075 LSB |
-| ss, 1.71 V, -40 C, low R and C | dac_settling, tap_sweep | 0.207 LSB, 0.079 LSB |
+| ss, 1.71 V, 125 C | tap_sweep | 0.193 LSB, and 0.247 LSB on the tree of commit 626085a (signoff/crossed.toml) |
+| ff, 1.71 V, -40 C | dac_settling, tap_sweep | 0.178 LSB, 0.045 LSB, and tap_sweep 0.032 LSB on the tree of commit 626085a |
+| ff, 1.89 V, 125 C, high R and C | dac_settling, tap_sweep | 0.028 LSB, 0.075 LSB, and tap_sweep 0.070 LSB on the tree of commit 626085a |
+| ss, 1.71 V, -40 C, low R and C | dac_settling, tap_sweep | 0.207 LSB, 0.079 LSB, and tap_sweep 0.116 LSB on the tree of commit 626085a |
+| all four | fine_search | at most 0.160 LSB (ss, 1.71 V, 125 C) on the tree of commit 626085a |
 | all four | comparator_trim, comparator_speed | step at most 0.83 mV, range at least 7.45 mV, decision at most 2.09 ns |
 | ss, 1.71 V, 125 C; ss, 1.71 V, -40 C, low R and C; ff, 1.89 V, 125 C, high R and C | switch_sfdr | stress 1.741, 1.758 and 1.921 V, SFDR 84.2, 84.3 and 93.8 dB |
 | ff, 1.71 V, -40 C | switch_sfdr | 2.171 V from a false operating point of the bench (vdd at 1.59 V), which now sets its supplies and fails on a false one; 1.746 V with the steps inside a tracking window (signoff/crossed.toml, CI run of commit 626085a) |
