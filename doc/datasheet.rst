@@ -119,7 +119,7 @@ The converter is specified over the conditions below.
 5 Electrical characteristics
 ============================
 
-The characteristics below come from the CI run of commit 626085a on a clean
+The characteristics below come from the CI run of commit b78e01a on a clean
 clone, unless the table names another run. Each figure names its bench, its
 corner and the netlist that gave it: the extracted comparator layout, the
 other blocks as schematic transistors with wire-load estimates, and the model
@@ -177,11 +177,11 @@ Comparator figures are the worst of -40 and 125 C at each corner.
      - comparator_trim, extracted
    * - Comparator offset sigma
      - at most 3.93 mV
-     - 3.855 mV at tt, 3.821 mV at ss_cold
-     - comparator_offset, 30 seeds, extracted
+     - 3.904 mV at ff_hot (3.855 at tt, 3.821 at ss_cold)
+     - comparator_offset, 30 seeds at each corner, extracted
    * - Trim cover, in sigma of the pair
      - at least 3 (goal 3.6)
-     - 3.12 at ss_cold (3.90 at tt)
+     - 3.12 at ss_cold (3.90 at tt, 4.74 at ff_hot)
      - comparator_offset, sqrt(2) over the sigma of offset over each seed's
        own trim range, 30 seeds, extracted
    * - Channel offset difference after trim
@@ -465,7 +465,7 @@ the channels every six cycles after that.
 Power is drawn from vdd and vref. The figure below comes from adc_power, the
 whole converter on transistors at tt with the routed logic (its clock tree,
 buffers and wire loads from the flow) over whole frames at 10 MS/s, in the
-CI run of commit 626085a.
+CI run of commit b78e01a.
 
 .. list-table::
    :header-rows: 1

@@ -443,7 +443,10 @@ showed them.
    and the small configurations run beside the converter's, the CI run of
    commit 626085a took 158.7 CPU minutes and 28.1 minutes on eight cores,
    with fine_search and comparator_offset at two corners added and nothing
-   else running on the machine.
+   else running on the machine. The CI run of commit b78e01a, 40 minutes
+   later with comparator_offset at every corner and one more crossed row,
+   took 99.9 CPU minutes and 16.8 minutes, with the same figures, so the
+   machine's own speed moves these totals by about 1.6 times.
 
 6.15 Trim search spent its decisions on the farther code
    channel_offset took 75 decisions a sample, about 5 s each. The search over

@@ -393,9 +393,9 @@ The findings and their cover are listed in the table below.
        margin inside the 13 % scatter of a 30-sample sigma.
      - Moderate
      - Each comparator_offset sample finds its own trim range, and the
-       sigma of offset over range is held at tt and ss_cold, so each corner's
+       sigma of offset over range is held at every corner, so each corner's
        range covers three sigma with its own sigma.
-     - offset_sigma and trim_cover_sigma at tt and ss_cold, and the goal
+     - offset_sigma and trim_cover_sigma at every corner, and the goal
        trim_cover_sigma_goal printed.
    * - R5-4
      - CI took 268 to 274 CPU minutes, above the 200 that a 2-core machine
@@ -405,8 +405,9 @@ The findings and their cover are listed in the table below.
        of the whole-converter run (design note 6.18), KLU in the threshold
        searches (6.19), the new rows at their binding corner, and the small
        configurations run beside the converter's.
-     - The CI run of commit 626085a took 158.7 CPU minutes and 28.1 minutes
-       on eight cores, with each bench's time in the README's CPU table.
+     - The CI runs of commits 626085a and b78e01a took 158.7 and 99.9 CPU
+       minutes and 28.1 and 16.8 minutes on eight cores, with each bench's
+       time in the README's CPU table.
    * - R5-5
      - The threshold searches read the set-reset latch at 3.2 ns, and at
        ss_cold a probe near the threshold resolved as late as 3.82 ns, so
@@ -428,10 +429,10 @@ The findings and their cover are listed in the table below.
    * - R5-14
      - The new cases add CPU to a CI run already over its budget.
      - Moderate
-     - fine_settling runs at ss_cold alone and trim_cover_sigma at tt and
-       ss_cold, with the levers of R5-4.
-     - The README's CPU table: fine_search 8.3 CPU minutes and
-       comparator_offset 9.6 at two corners, inside the 158.7 of the run.
+     - fine_settling runs at ss_cold alone, with the levers of R5-4.
+     - The README's CPU table: fine_search 4.3 CPU minutes and
+       comparator_offset 7.8 at three corners in the run of 99.9 minutes
+       (8.3 and 9.6 at two corners in the slower run of 158.7).
    * - R5-15
      - Forcing both channels' fine searches at once would fail a row on a
        state that the logic never makes.

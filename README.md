@@ -79,7 +79,7 @@ The ports of the top cell are listed below.
 ## 3 Results
 
 The results are listed in the table below. Unless the Run column says
-otherwise, each figure comes from the CI run of commit 626085a on a clean
+otherwise, each figure comes from the CI run of commit b78e01a on a clean
 clone with an empty HOME, and names the bench, the corner and the netlist
 that gave it. The comparator is the extracted layout in every bench that
 holds it, and every other block is schematic transistors with wire-load
@@ -100,8 +100,8 @@ project's 3.6 sigma trim cover goal.
 | trim_step | at most 1 mV | 0.94 mV (0.76 at tt, 0.60 at ss_cold) | comparator_trim, ff_hot, extracted |
 | trim_range (stretch) | at least 15 mV | 8.48 mV, not met | comparator_trim, ss_cold, extracted |
 | trim_cover (project) | at least 8.34 mV | 8.48 mV (10.70 at tt, 13.16 at ff_hot) | comparator_trim, ss_cold, extracted |
-| offset_sigma (project) | at most 3.93 mV | 3.855 mV at tt, 3.821 mV at ss_cold | comparator_offset, 30 seeds, extracted |
-| trim_cover_sigma (project) | at most 0.4714 | 0.453 at ss_cold (0.362 at tt), a cover of 3.12 and 3.90 sigma of the pair | comparator_offset, sigma of offset over each seed's own trim range, 30 seeds, extracted |
+| offset_sigma (project) | at most 3.93 mV | 3.904 mV at ff_hot (3.855 at tt, 3.821 at ss_cold) | comparator_offset, 30 seeds at each corner, extracted |
+| trim_cover_sigma (project) | at most 0.4714 | 0.453 at ss_cold (0.362 at tt, 0.299 at ff_hot), a cover of 3.12 sigma of the pair (3.90 and 4.74) | comparator_offset, sigma of offset over each seed's own trim range, 30 seeds at each corner, extracted |
 | trim_cover_sigma_goal (project, stretch) | at most 0.3896 | 0.453 at ss_cold, not met | as above |
 | channel_offset | at most 1 mV | 0.059 to 0.340 mV | channel_offset, tt, ten seeds, schematic with the extracted comparator |
 | channel_offset_untrimmed | printed | 0.098 to 4.49 mV, within 0.05 mV | channel_offset, tt, ten seeds, as above |
@@ -148,9 +148,7 @@ The first data_valid of adc_dc comes at 367.6 ns (tt), 369.6 ns (ss_cold) and
 (366.7 ns plus the output delay). channel_offset at ss_cold
 (`make channel-offset-cold`, the same ten seeds, commit 2eadd14) gave 0.008 to 0.231 mV after
 the paired trim and 0.098 to 4.49 mV before it, with no channel at the end of
-its range. comparator_offset at ff_hot (30 seeds, `signoff sim` on the
-working tree of commit 090ca4d) gave a sigma of 3.904 mV and a cover of 4.75
-sigma of the pair.
+its range.
 
 Crossed corners were run once outside CI on each block's shortest bench, with
 the corners below (process, supply, temperature, passives). A case that
@@ -166,43 +164,47 @@ the CI run.
 
 | Corner | Bench and figure | Result |
 |---|---|---|
-| ss, 1.71 V, 125 C | dac_settling | 0.477 LSB before the array's pull-downs were widened, 0.190 LSB on the tree of commit 090ca4d (signoff/crossed.toml, CI run of commit 626085a) |
-| ss, 1.71 V, 125 C | tap_sweep | 0.193 LSB, and 0.247 LSB on the tree of commit 626085a (signoff/crossed.toml) |
+| ss, 1.71 V, 125 C | dac_settling | 0.477 LSB before the array's pull-downs were widened, 0.190 LSB on the tree of commit 090ca4d (signoff/crossed.toml, CI run of commit b78e01a) |
+| ss, 1.71 V, 125 C | tap_sweep | 0.193 LSB, and 0.247 LSB on the tree of commit 626085a (signoff/crossed.toml, the same in the CI run of commit b78e01a) |
 | ff, 1.71 V, -40 C | dac_settling, tap_sweep | 0.178 LSB, 0.045 LSB, and tap_sweep 0.032 LSB on the tree of commit 626085a |
 | ff, 1.89 V, 125 C, high R and C | dac_settling, tap_sweep | 0.028 LSB, 0.075 LSB, and tap_sweep 0.070 LSB on the tree of commit 626085a |
 | ss, 1.71 V, -40 C, low R and C | dac_settling, tap_sweep | 0.207 LSB, 0.079 LSB, and tap_sweep 0.116 LSB on the tree of commit 626085a |
 | all four | fine_search | at most 0.160 LSB (ss, 1.71 V, 125 C) on the tree of commit 626085a |
 | all four | comparator_trim, comparator_speed | step at most 0.83 mV, range at least 7.45 mV, decision at most 2.09 ns |
 | ss, 1.71 V, 125 C; ss, 1.71 V, -40 C, low R and C; ff, 1.89 V, 125 C, high R and C | switch_sfdr | stress 1.741, 1.758 and 1.921 V, SFDR 84.2, 84.3 and 93.8 dB |
-| ff, 1.71 V, -40 C | switch_sfdr | 2.171 V from a false operating point of the bench (vdd at 1.59 V), which now sets its supplies and fails on a false one; 1.746 V with the steps inside a tracking window (signoff/crossed.toml, CI run of commit 626085a) |
-| ff, 1.89 V, -40 C | switch_sfdr | 1.924 V with the steps inside a tracking window, the largest stress of any corner, at the switch's first turn-on (signoff/crossed.toml, CI run of commit 626085a) |
+| ff, 1.71 V, -40 C | switch_sfdr | 2.171 V from a false operating point of the bench (vdd at 1.59 V), which now sets its supplies and fails on a false one; 1.746 V with the steps inside a tracking window (signoff/crossed.toml, CI run of commit b78e01a) |
+| ff, 1.89 V, -40 C | switch_sfdr | 1.924 V with the steps inside a tracking window, the largest stress of any corner, at the switch's first turn-on (signoff/crossed.toml, CI run of commit b78e01a) |
 
-The CPU time of each bench in the CI run of commit 626085a is listed below,
+The CPU time of each bench in the CI run of commit b78e01a is listed below,
 read from the kernel's user and system time of every process under each
-run's folder, sampled every 2 s. The whole run took 158.7 CPU minutes (user
-plus system, `/usr/bin/time -v`) and 28.1 minutes of wall time on eight
-cores, of which the samples cover 155.3 minutes. The machine ran nothing
-else.
+run's folder, sampled every 2 s. The whole run took 99.9 CPU minutes (user
+plus system, `/usr/bin/time -v`) and 16.8 minutes of wall time on eight
+cores, of which the samples cover 96.5 minutes, with nothing else running.
+The CI run of commit 626085a, 40 minutes earlier, took 158.7 CPU minutes and
+28.1 minutes of wall time (last column), with comparator_offset at two
+corners, no crossed tap_sweep row and the same figures for every row they
+share. The machine's speed thus moved the same work by about 1.6 times, and
+both runs are inside the budget of 200 CPU minutes and 35 minutes.
 
-| Bench | Runs in CI | CPU minutes in all |
-|---|---|---|
-| model | 3 | 23.1, its converter run of four levels beside its block runs |
-| channel_offset | 10 samples | 22.8, 47 to 54 decisions a sample |
-| adc_dc | 3 | 22.0 |
-| adc_power | 1 | 14.2 |
-| comparator_offset | 30 samples at tt and at ss_cold | 9.6 |
-| tap_sweep | 3 | 8.8 |
-| fine_search | 1 (ss_cold) | 8.3 |
-| dac_settling | 3, and 1 in `signoff/crossed.toml` | 8.2 and 2.6 |
-| fault swapped_tree_selects | 3 runs of tap_sweep | 7.2 |
-| switch_sfdr | 3, and 2 in `signoff/crossed.toml` | 5.2 and 4.7 |
-| comparator_trim | 3, and 3 in `signoff/comparator.toml` | 3.3 and 4.2 |
-| comparator_speed | 3, both temperatures | 3.6 |
-| stock flow (openroad) | 1, in `make test` | 2.7 |
-| dac_weights | 3 | 1.8 |
-| fault missing_array_unit | 3 runs of dac_weights | 1.6 |
-| comparator_noise | 3, both temperatures | 0.3 |
-| logic_bench, logic_flow, fault channel_b_five_behind, the comparator's DRC, LVS and extraction, the tests and the builds | 1 each | about 3.5 together |
+| Bench | Runs in CI | CPU minutes, b78e01a | CPU minutes, 626085a |
+|---|---|---|---|
+| model | 3 | 14.2 | 23.1 |
+| channel_offset | 10 samples | 14.2, 47 to 54 decisions a sample | 22.8 |
+| adc_dc | 3 | 12.5 | 22.0 |
+| adc_power | 1 | 9.3 | 14.2 |
+| comparator_offset | 30 samples at each corner (at tt and ss_cold for 626085a) | 7.8 | 9.6 |
+| fine_search | 1 (ss_cold) | 4.3 | 8.3 |
+| tap_sweep | 3, and 1 in `signoff/crossed.toml` (none for 626085a) | 4.1 and 2.0 | 8.8 |
+| dac_settling | 3, and 1 in `signoff/crossed.toml` | 4.1 and 1.7 | 8.2 and 2.6 |
+| fault swapped_tree_selects | 3 runs of tap_sweep | 3.8 | 7.2 |
+| switch_sfdr | 3, and 2 in `signoff/crossed.toml` | 4.3 and 2.8 | 5.2 and 4.7 |
+| comparator_trim | 3, and 3 in `signoff/comparator.toml` | 2.4 and 2.5 | 3.3 and 4.2 |
+| comparator_speed | 3, both temperatures | 1.9 | 3.6 |
+| stock flow (openroad processes) | 1, in `make test` | 1.8 | 2.7 |
+| dac_weights | 3 | 0.9 | 1.8 |
+| fault missing_array_unit | 3 runs of dac_weights | 0.9 | 1.6 |
+| comparator_noise | 3, both temperatures | 0.2 | 0.3 |
+| logic_bench, logic_flow, fault channel_b_five_behind, the comparator's DRC, LVS and extraction, the tests and the builds | 1 each | about 3.4 together | about 4.5 together |
 
 ## 4 Use
 
@@ -233,11 +235,11 @@ configurations run beside the converter's, each to its own log, which
 Four planted faults run in CI, each a patch applied to a copy whose first
 lines say that it is a deliberate test bug. swapped_tree_selects exchanges the
 select inputs of levels 3 and 4 of tap_tree and fails tap_settling (a 16.4 LSB
-step error at every corner in the CI run of commit 626085a, and 0.322 LSB in
+step error at every corner in the CI run of commit b78e01a, and 0.322 LSB in
 fine_search at ss_cold, run once outside CI on commit 090ca4d). Run once in adc_dc at tt outside CI (commit 215ab2c), it
 gave a 9 LSB error. missing_array_unit leaves one of the eight units of
 capacitor bit 3 out of the array and fails dac_dnl (33.2 LSB at every corner
-in the CI run of commit 626085a). The model takes its DAC weights from the same
+in the CI run of commit b78e01a). The model takes its DAC weights from the same
 deck, so the fault moves the model's SNDR too, from 60.73 to 28.75 dB at tt
 (the model computed with that run's weights in place of those of an
 unpatched model run).
