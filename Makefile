@@ -10,9 +10,9 @@ PYTHON ?= python3
 
 export TMPDIR := /tmp
 
-.PHONY: all cosim synth flow routed python test logic-bench dc channel-offset-cold fine-search-corners layout plots clean
+.PHONY: all cosim flow routed delay python test logic-bench dc channel-offset-cold fine-search-corners sine layout plots clean
 
-all: cosim synth flow routed python
+all: cosim flow routed delay python
 
 # ------------------------------------------------------------------------------
 # Co-simulation library for d_cosim
@@ -34,22 +34,15 @@ $(COSIM)/lofsartwin_cosim.so: $(RTL) rtl/lofsartwin_cosim.sv
 	@test -f $@ || { echo "error: vlnggen made no library, see $(COSIM)/vlnggen.log"; exit 1; }
 
 # ------------------------------------------------------------------------------
-# Synthesis to sky130_fd_sc_hd and transistor netlist
+# Stock OpenROAD flow, routed netlists and logic delays
 # ------------------------------------------------------------------------------
+# The flow synthesises the RTL and routes it once here. Its routed netlist is
+# the one that the logic bench simulates, the netlist tests read, adc_power
+# simulates and logic_flow times, and the decks take their logic delay from
+# that timing.
 
-synth: $(BUILD)/synth/lofsartwin_logic.spice
-
-$(BUILD)/synth/lofsartwin_logic.spice: $(RTL) flow/synth.tcl flow/netlist_spice.py
-	mkdir -p $(BUILD)/synth
-	yosys -q -l $(BUILD)/synth/yosys.log -c flow/synth.tcl
-	$(PYTHON) flow/netlist_spice.py $(BUILD)/synth/lofsartwin_logic.json $@
-
-# ------------------------------------------------------------------------------
-# Stock OpenROAD flow and routed transistor netlist
-# ------------------------------------------------------------------------------
-# The flow runs once here, and the logic_flow bench times its routed result.
-
-FLOW := $(BUILD)/flow
+FLOW   := $(BUILD)/flow
+ROUTED := $(FLOW)/lofsartwin_logic_routed
 
 flow: $(FLOW)/flow.stamp
 
@@ -57,10 +50,18 @@ $(FLOW)/flow.stamp: $(RTL) flow/config.mk flow/constraint.sdc
 	$(PYTHON) flow/logic_flow.py build
 	touch $@
 
-routed: $(FLOW)/lofsartwin_logic_routed.spice
+routed: $(ROUTED).v $(ROUTED).json $(ROUTED).spice
 
-$(FLOW)/lofsartwin_logic_routed.spice: $(FLOW)/flow.stamp flow/routed_spice.py flow/netlist_spice.py
-	$(PYTHON) flow/routed_spice.py $@
+$(ROUTED).v $(ROUTED).json &: $(FLOW)/flow.stamp flow/routed_netlist.py
+	$(PYTHON) flow/routed_netlist.py $(ROUTED).v $(ROUTED).json
+
+$(ROUTED).spice: $(ROUTED).json flow/routed_spice.py flow/netlist_spice.py
+	$(PYTHON) flow/routed_spice.py $(ROUTED).json $@
+
+delay: $(FLOW)/logic_delay.spice
+
+$(FLOW)/logic_delay.spice: $(FLOW)/flow.stamp flow/timing.tcl flow/logic_flow.py
+	$(PYTHON) flow/logic_flow.py delay
 
 # ------------------------------------------------------------------------------
 # Measurement package
@@ -79,8 +80,8 @@ $(BUILD)/python.stamp: pyproject.toml
 test: all
 	$(PYTHON) -m pytest -q tests
 
-# logic against its reference model in Icarus, RTL and synthesised netlist
-logic-bench: synth
+# logic against its reference model in Icarus, RTL and routed netlist
+logic-bench: routed
 	$(PYTHON) benches/logic_bench.py
 
 # whole converter, eight DC levels per channel at tt
@@ -91,6 +92,14 @@ dc: all
 # fine searches at tt and ff_hot; CI runs them at ss_cold, where they bind
 fine-search-corners:
 	signoff sim signoff/lofsartwin.toml fine_search --corner tt,ff_hot --out $(BUILD)/signoff/fine_search_corners
+
+# whole converter on a coherent sine at tt, code by code against the model's
+# noise-off codes, about 11 CPU minutes for the sine and 5 for the model run
+sine: all
+	signoff sim benches/adc_sine.toml adc_sine --corner tt --out $(BUILD)/signoff/sine
+	signoff sim signoff/lofsartwin.toml model --corner tt --out $(BUILD)/signoff/sine_model
+	$(PYTHON) benches/adc_sine_compare.py $(BUILD)/signoff/sine/spec/adc_sine/tt/run.log \
+	    $(BUILD)/signoff/sine_model/spec/model/tt/model_parameters.json
 
 # ------------------------------------------------------------------------------
 # Comparator layout and its picture

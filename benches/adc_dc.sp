@@ -66,7 +66,7 @@ cinn  vinn  0  1p
 *-------------------------------------------------------------------------------
 .include $ROOT/cells/channel.spice
 .include $ROOT/cells/lofsartwin.spice
-.include $ROOT/benches/logic_delay.spice
+.include $ROOT/build/flow/logic_delay.spice
 .include $ROOT/benches/lofsartwin_logic_cosim.spice
 xdut  vinp  vinn  vref  vdd  0  clk  rst_n
 + 0 0 0 0 0

@@ -13,7 +13,7 @@ lofsartwin dac_settling
 .param tedge  = 0.15n
 
 * logic clock-to-control at this corner, from the clock source edge
-.include $ROOT/benches/logic_delay.spice
+.include $ROOT/build/flow/logic_delay.spice
 
 * controls of event k change at ta(k), at the logic side of the interface cells
 .param tevent = {tfall0 + tco - tedge/2}

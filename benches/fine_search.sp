@@ -13,7 +13,7 @@ lofsartwin fine_search
 .param tedge  = 0.15n
 
 * logic clock-to-control at this corner, from the clock source edge
-.include $ROOT/benches/logic_delay.spice
+.include $ROOT/build/flow/logic_delay.spice
 
 * Every rising edge that is read is followed by a pause cycle in which no
 * control of either channel moves, so a residue is read against the same

@@ -3,7 +3,7 @@
 *-------------------------------------------------------------------------------
 * The library comes from make cosim. The output delay stands for the routed
 * logic's latest clock-to-control at this corner, and the bridge edges for its
-* output slew, tco from benches/logic_delay.spice, which the deck includes.
+* output slew, tco from build/flow/logic_delay.spice, which the deck includes.
 * The input bridge and half the output edge take 85 ps of it.
 .subckt lofsartwin_logic clk rst_n decision_a decision_b track_a track_b compare_enable_a compare_enable_b code_a9 code_a8 code_a7 code_a6 code_a5 code_a4 code_a3 code_a2 code_a1 code_a0 code_b9 code_b8 code_b7 code_b6 code_b5 code_b4 code_b3 code_b2 code_b1 code_b0 data9 data8 data7 data6 data5 data4 data3 data2 data1 data0 data_valid data_channel vdd vss
 

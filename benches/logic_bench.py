@@ -20,7 +20,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ["rtl/sar_channel.sv", "rtl/sequencer.sv", "rtl/lofsartwin_logic.sv"]
-NETLIST = "build/synth/lofsartwin_logic.v"
+NETLIST = "build/flow/lofsartwin_logic_routed.v"
 TESTBENCH = "benches/logic_bench_tb.sv"
 KIT_MODELS = "sky130A/libs.ref/sky130_fd_sc_hd/verilog"
 
@@ -295,7 +295,7 @@ def simulate(view, sources, defines, unknown, vectors, ticks, folder):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--rtl-only", action="store_true", help="skip the synthesised netlist")
+    parser.add_argument("--rtl-only", action="store_true", help="skip the routed netlist")
     arguments = parser.parse_args()
 
     for tool in ("iverilog", "vvp"):
@@ -311,7 +311,7 @@ def main():
         netlist = ROOT / NETLIST
         kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / KIT_MODELS
         if not netlist.is_file():
-            fail(f"{NETLIST} is missing; run make synth first")
+            fail(f"{NETLIST} is missing; run make routed first")
         if not (kit / "sky130_fd_sc_hd.v").is_file():
             fail(f"no sky130_fd_sc_hd Verilog models under {kit}")
         # the kit's functional models, without their specify blocks

@@ -5,26 +5,30 @@
 """Model SNDR and its agreement with a whole-converter run, at one corner.
 
 Block runs on this corner's transistors give the model its parameters: the
-DAC's weights from the dac_weights deck, the front end's offset and settling
-residue, the comparator's .noise estimate and trim step, the switch's
-harmonics and the array's capacitance. The capacitor and string
-mismatch come from the kit's matching coefficients, and the skew between the
-two sampling instants from the routed logic's timing. A whole-converter DC run
-on transistors, started first, is compared code by code with the model.
+DAC's weights from the dac_weights deck, the front end's offset, the residue
+of each kind of decision from the settling decks, the comparator's .noise
+estimate and trim step, the switch's harmonics and the array's capacitance.
+The capacitor and string mismatch come from the kit's matching coefficients,
+and the skew between the two sampling instants from the routed logic's
+timing. A whole-converter DC run on transistors, started first, is compared
+code by code with the model.
 """
 
 import dataclasses
 import json
 import os
 import re
+import resource
 import subprocess
 import sys
 
 import numpy as np
 
 from lofsartwin.bench import FigureError, environment, fail, read_figures
-from lofsartwin.model import Converter, ModelError, Parameters
-from lofsartwin.spectrum import RecordError, analyse, half_rate_tone, power_spectrum
+from lofsartwin.logic_delay import LogicDelayError, logic_delay as routed_logic_delay
+from lofsartwin.model import (SETTLING_KINDS, Converter, ModelError, Parameters, error_budget,
+                              segment_sigma, worse_sign)
+from lofsartwin.spectrum import RecordError, analyse, power_spectrum
 from lofsartwin.spice import Session, SpiceError
 from lofsartwin.trim import BracketError, threshold
 
@@ -123,7 +127,7 @@ def converter_codes(process, log):
 
 
 # ------------------------------------------------------------------------------
-# Front end: gain, settling residue and offset
+# Front end: gain and offset
 # ------------------------------------------------------------------------------
 
 FRONT_END = """\
@@ -169,14 +173,13 @@ xload     decision  0  0  vdd  vdd  decision_load  sky130_fd_sc_hd__inv_1
 
 
 class FrontEnd:
-    """One channel sampled at the frame's timing, with the first DAC move."""
+    """One channel sampled at the frame's timing, with one coarse DAC move."""
 
     def __init__(self, folder, header, netlist, root, vdd, vcm, logic_delay):
         self.vdd = vdd
         self.vcm = vcm
         self.sample = 1e-9 + 2 * PERIOD
         self.move = self.sample + PERIOD + logic_delay
-        self.decide = self.sample + 1.5 * PERIOD
         self.late = self.sample + 4.5 * PERIOD
         deck = os.path.join(folder, "front_end.sp")
         with open(deck, "w") as handle:
@@ -208,18 +211,16 @@ class FrontEnd:
                                  f"{self.move + EDGE:.4e} {volts} ]")
 
     def top_difference(self, code):
-        """Top-plate difference at the second decision instant and long after."""
+        """Top-plate difference long after the move."""
         self._set_input(0.0)
         self._set_move(code)
         self.session.command("save v(xchannel.top_p) v(xchannel.top_n)")
         self.session.transient(50e-12, self.late)
         self.session.command("let top_difference = v(xchannel.top_p) - v(xchannel.top_n)")
-        values = []
-        for instant in (self.decide - 50e-12, self.late):
-            self.session.command(f"meas tran top_at find top_difference at={instant:.6e}")
-            values.append(self.session.final_value("top_at"))
+        self.session.command(f"meas tran top_at find top_difference at={self.late:.6e}")
+        value = self.session.final_value("top_at")
         self.session.command("destroy all")
-        return values
+        return value
 
     def decision(self, vd):
         """Decision of the first comparison, at the mid code."""
@@ -238,6 +239,207 @@ class FrontEnd:
 
 
 # ------------------------------------------------------------------------------
+# Settling residues from the settling benches
+# ------------------------------------------------------------------------------
+# Each deck keeps its circuit and stimulus and gets a control section that
+# prints every read signed, so each event is kept apart. A residue is the held
+# difference at the rising edge after a move less the same a cycle later, in
+# LSB, positive where the comparator sees the difference too high.
+
+READ_CHECK = """\
+if length(time) < 2
+  echo "{name}: the transient gave no points"
+  quit 1
+end
+let reached = time[length(time) - 1]
+if reached < stop*0.999999
+  echo "{name}: the transient stopped early"
+  quit 1
+end
+let held_a = v(xchannel_a.top_p) - v(xchannel_a.top_n)
+let held_b = v(xchannel_b.top_p) - v(xchannel_b.top_n)
+"""
+
+# channel B moves at events 1 to 11 and channel A holds, as the deck lays out
+DAC_SETTLING_CONTROL = """\
+.control
+let period = 100e-9/6
+let grid   = period/120
+let first  = 288
+let stop   = (first + 120*12 + 72)*grid
+tran $&grid $&stop 0 0.1n
+{check}linearize held_a held_b
+let lsb = 2.4/1024
+foreach event 1 3 5 7 9 11
+  let decide = first + 120*$event + 60
+  let residue_a = (held_a[decide] - held_a[decide + 120])/lsb
+  let residue_b = (held_b[decide] - held_b[decide + 120])/lsb
+  echo "event $event: residue_a = $&residue_a residue_b = $&residue_b"
+end
+quit 0
+.endc
+.end
+""".format(check=READ_CHECK.format(name="dac_settling"))
+
+# both trees one tap a step, channel A through the jump from 31 to 0 at step 16
+TAP_SWEEP_CONTROL = """\
+.control
+let period = 100e-9/6
+let grid   = period/120
+let first  = 288
+let stop   = (first + 120*17 + 40)*grid
+tran $&grid $&stop 0 0.1n
+{check}linearize held_a held_b
+let tco = @vtco[dc]
+let before_move = floor(tco/grid) - 2
+let lsb = 2.4/1024
+let step = 1
+while step <= 16
+  let decide = first + 120*step + 60
+  let final  = first + 120*(step + 1) + before_move
+  let code_a = (16 + step) % 32
+  let residue_a = (held_a[decide] - held_a[final])/lsb
+  let residue_b = (held_b[decide] - held_b[final])/lsb
+  echo "step $&step: code_a = $&code_a code_b = $&step residue_a = $&residue_a residue_b = $&residue_b"
+  let step = step + 1
+end
+quit 0
+.endc
+.end
+""".format(check=READ_CHECK.format(name="tap_sweep"))
+
+# The deck's pauses are read up to falling edge 27, with the rising edge of
+# each channel's frame that they follow (0 where channel B has no frame yet).
+# The last two pauses (channel B's 2 and 1 tap moves of its second search,
+# channel A's bits 7 and 6 of its third frame) are cut, since they held no
+# worst read of any kind at tt, ss_cold or ff_hot.
+FINE_SEARCH_CONTROL = """\
+.control
+let period = 100e-9/6
+let grid   = period/120
+let first  = 288
+let stop   = (first + 120*45 + 72)*grid
+tran $&grid $&stop 0 0.1n
+{check}let half   = 0.5*vecmax(v(code_a9))
+let code_a = 0*time
+let code_b = 0*time
+let weight = 512
+foreach bit 9 8 7 6 5 4 3 2 1 0
+  let code_a = code_a + weight*(v(code_a$bit) gt half)
+  let code_b = code_b + weight*(v(code_b$bit) gt half)
+  let weight = weight/2
+end
+linearize held_a held_b code_a code_b
+compose pause values 2 7 8 9 10 11 13 14 15 16 17 19 20 21 22 23 25 26 27
+let lsb = 2.4/1024
+let k = 0
+while k < length(pause)
+  let g      = pause[k]
+  let decide = first + 120*(g - 1 + k) + 60
+  let final  = decide + 120
+  let edge_a = g % 12
+  let edge_b = (g + 6) % 12
+  if g lt 7
+    let edge_b = 0
+  end
+  let residue_a = (held_a[decide] - held_a[final])/lsb
+  let residue_b = (held_b[decide] - held_b[final])/lsb
+  let word_a = code_a[decide]
+  let word_b = code_b[decide]
+  let settled_a = held_a[final]/lsb
+  let settled_b = held_b[final]/lsb
+  echo "read $&g: edge_a = $&edge_a edge_b = $&edge_b code_a = $&word_a code_b = $&word_b residue_a = $&residue_a residue_b = $&residue_b held_a = $&settled_a held_b = $&settled_b"
+  let k = k + 1
+end
+quit 0
+.endc
+.end
+""".format(check=READ_CHECK.format(name="fine_search"))
+NUMBER = r"([-+0-9.eE]+)"
+
+
+def signed_reads(text, pattern, count, source):
+    """The numbers of every line that a deck's control section printed."""
+    reads = [tuple(float(value) for value in found)
+             for found in re.findall(pattern, text, re.MULTILINE)]
+    if len(reads) != count:
+        raise ModelError(f"{source} printed {len(reads)} reads, {count} expected")
+    return reads
+
+
+def settling_runs(header, netlist, root, folder):
+    """Worst residue of each kind in LSB, and the CPU minutes of the three runs."""
+    bench = os.path.join(root, "benches")
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+
+    text = run_batch(deck_from_bench(os.path.join(bench, "dac_settling.sp"), header, netlist, root,
+                                     control=DAC_SETTLING_CONTROL), folder, "settling_dac")
+    events = {int(event): (a, b) for event, a, b in signed_reads(
+        text, rf"^event (\d+): residue_a = {NUMBER} residue_b = {NUMBER}$", 6, "dac_settling")}
+
+    text = run_batch(deck_from_bench(os.path.join(bench, "tap_sweep.sp"), header, netlist, root,
+                                     control=TAP_SWEEP_CONTROL), folder, "settling_taps")
+    steps = signed_reads(text, rf"^step {NUMBER}: code_a = {NUMBER} code_b = {NUMBER} "
+                         rf"residue_a = {NUMBER} residue_b = {NUMBER}$", 16, "tap_sweep")
+
+    text = run_batch(deck_from_bench(os.path.join(bench, "fine_search.sp"), header, netlist, root,
+                                     control=FINE_SEARCH_CONTROL), folder, "settling_search")
+    searches = signed_reads(text, rf"^read {NUMBER}: edge_a = {NUMBER} edge_b = {NUMBER} "
+                            rf"code_a = {NUMBER} code_b = {NUMBER} residue_a = {NUMBER} "
+                            rf"residue_b = {NUMBER} held_a = {NUMBER} held_b = {NUMBER}$",
+                            19, "fine_search")
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime) / 60
+    return settling_kinds(events, steps, searches), cpu
+
+
+def settling_kinds(events, steps, searches):
+    """Worst residue of each kind of decision, from the three decks' reads.
+
+    dac_settling keeps the kinds apart, since only channel B moves. Channel B
+    reads its own coarse moves (events 1 and 3) and tree moves (5 and 7), and
+    channel A reads each of them from beside, then B's return to 512 with
+    track high (9) and B's sampling edge (11). A return moves the coarse bits
+    and the tree at once, so it takes event 9 and the larger tree event
+    together. tap_sweep adds every single tap step. A read of fine_search
+    holds a channel's own move and the other channel's event together, and is
+    taken whole as the own move's residue, which errs high.
+    """
+    def worst(values):
+        return max(abs(value) for value in values)
+
+    fine_reads, coarse_reads, first_reads = [], [], []
+    settled = {0: [], 1: []}
+    for g, edge_a, edge_b, _, _, residue_a, residue_b, held_a, held_b in searches:
+        for channel, edge, residue, held in ((0, edge_a, residue_a, held_a), (1, edge_b, residue_b, held_b)):
+            if 7 <= edge <= 11:
+                fine_reads.append(residue)
+            elif 3 <= edge <= 5:
+                coarse_reads.append(residue)
+            elif edge == 2:
+                first_reads.append(residue)
+                settled[channel].append(held)
+    if len(fine_reads) != 18 or len(coarse_reads) != 10 or len(first_reads) != 5:
+        raise ModelError("the fine searches' reads do not match their frames")
+    shifts = [max(values) - min(values) for values in settled.values()]
+
+    # Channel A's jump from tap 31 to 0 is the tree's return, which no decision of its own follows.
+    single_steps = [residue_b for _, _, _, _, residue_b in steps]
+    single_steps += [residue_a for _, code_a, _, residue_a, _ in steps if code_a != 0]
+
+    other_tree = worst([events[5][0], events[7][0]])
+    return {
+        "coarse": max(worst([events[1][1], events[3][1]]), worst(coarse_reads)),
+        "fine": max(worst([events[5][1], events[7][1]]), worst(fine_reads), worst(single_steps)),
+        "other_fine": max(other_tree, worst(first_reads)),
+        "other_return": abs(events[9][0]) + other_tree,
+        "other_sample": abs(events[11][0]),
+        "other_coarse": worst([events[1][0], events[3][0]]),
+        "sample_shift": max(shifts),
+    }
+
+
+# ------------------------------------------------------------------------------
 # Kit matching coefficients
 # ------------------------------------------------------------------------------
 
@@ -249,8 +451,30 @@ def kit_value(path, name):
     return float(found.group(1))
 
 
-def kit_mismatch(header, root):
-    """Relative sigma of one array unit and of one string segment."""
+def segment_resistance(header, cell, length, folder):
+    """Head and body resistance of one string segment at this corner."""
+    text = run_batch(f"""\
+string segment of the kit at this corner
+.include {header}
+xsegment  top  0  0  {cell}  l={length}
+vtop      top  0  1
+.control
+op
+print @r.xsegment.x0.rhead[resistance] @r.xsegment.x0.rbody[resistance]
+.endc
+.end
+""", folder, "string_segment")
+    values = []
+    for part in ("rhead", "rbody"):
+        found = re.search(rf"^@r\.xsegment\.x0\.{part}\[resistance\]\s*=\s*(\S+)", text, re.MULTILINE)
+        if not found:
+            raise ModelError(f"the string segment run printed no {part} resistance")
+        values.append(float(found.group(1)))
+    return values
+
+
+def kit_mismatch(header, root, folder):
+    """Relative sigma of one array unit and of one string segment, with the segment's parts."""
     with open(header) as handle:
         found = re.search(r"^\.include\s+(\S*models_global\.spice)", handle.read(), re.MULTILINE)
     if not found:
@@ -259,14 +483,18 @@ def kit_mismatch(header, root):
     with open(os.path.join(root, "cells/cdac.spice")) as handle:
         unit = re.search(r"sky130_fd_pr__cap_mim_m3_1\s+w=([0-9.]+)\s+l=([0-9.]+)", handle.read())
     with open(os.path.join(root, "cells/ladder.spice")) as handle:
-        segment = re.search(r"sky130_fd_pr__res_high_po_(\d+)p(\d+)\s+l=([0-9.]+)", handle.read())
+        segment = re.search(r"(sky130_fd_pr__res_high_po_(\d+)p(\d+))\s+l=([0-9.]+)", handle.read())
     if not unit or not segment:
         raise ModelError("the array unit or the string segment was not found in its cell")
     unit_area = float(unit.group(1)) * float(unit.group(2))
-    segment_area = float(f"{segment.group(1)}.{segment.group(2)}") * float(segment.group(3))
     capacitor = kit_value(coefficients, "sw_mm_cmim") / np.sqrt(unit_area)
-    string = kit_value(coefficients, "sw_mm_sky130_fd_pr__res_high_po") / np.sqrt(segment_area)
-    return capacitor, string
+
+    width = float(f"{segment.group(2)}.{segment.group(3)}")
+    length = float(segment.group(4))
+    head, body = segment_resistance(header, segment.group(1), length, folder)
+    string = segment_sigma(head, body, kit_value(coefficients, "sw_mm_sky130_fd_pr__res_generic_po_head"),
+                           kit_value(coefficients, "sw_mm_sky130_fd_pr__res_high_po"), width, length)
+    return capacitor, string, head, body
 
 
 # ------------------------------------------------------------------------------
@@ -284,17 +512,18 @@ def main():
     root = os.getcwd()
     lsb = 2 * vref / 1024
 
-    # logic delay of the corner, the figures of benches/logic_delay.spice
-    logic_delay = 2.5e-9 if vdd < 1.75 else (0.70e-9 if vdd > 1.85 else 1.02e-9)
+    try:
+        logic_delay = routed_logic_delay(vdd, temperature,
+                                         os.path.join(root, "build", "flow", "logic_delay.spice"))
+    except LogicDelayError as error:
+        fail(str(error))
 
     process, converter_log = start_converter(header, netlist, root, folder)
     try:
         front_end = FrontEnd(folder, header, netlist, root, vdd, vcm, logic_delay)
-        held_decide, held_late = front_end.top_difference(512)
-        moved_decide, moved_late = front_end.top_difference(GAIN_CODE)
-        ideal_move = (GAIN_CODE - 512) * lsb
-        gain = (held_late - moved_late) / ideal_move
-        residue = abs((moved_decide - moved_late) - (held_decide - held_late))
+        held = front_end.top_difference(512)
+        moved = front_end.top_difference(GAIN_CODE)
+        gain = (held - moved) / ((GAIN_CODE - 512) * lsb)
         offset = threshold(front_end.decision, -OFFSET_BRACKET, OFFSET_BRACKET, OFFSET_STEPS)
         front_end.log.close()
 
@@ -308,8 +537,9 @@ def main():
         weights = read_figures(run_batch(deck_from_bench(
             os.path.join(root, "benches/dac_weights.sp"), header, netlist, root),
             folder, "dac_weights"), WEIGHT_NAMES + ["gain"], "dac_weights")
+        settling, settling_cpu = settling_runs(header, netlist, root, folder)
         harmonics = switch_harmonics(header, netlist, root, folder)
-        capacitor_sigma, string_sigma = kit_mismatch(header, root)
+        capacitor_sigma, string_sigma, head, body = kit_mismatch(header, root, folder)
         array = array_capacitance(header, netlist, folder)
         skew = sampling_skew(root, folder)
         transistors = converter_codes(process, converter_log)
@@ -318,33 +548,33 @@ def main():
         fail(str(error))
 
     try:
-        parameters = Parameters(
+        base = Parameters(
             vref=vref, temperature_k=temperature + 273.15,
             weights=tuple(weights[name] * lsb for name in WEIGHT_NAMES),
-            array_capacitance=array / weights["gain"], offset_a=offset, offset_b=offset + step / 2,
-            comparator_noise=noise, settling_residue=residue,
+            array_capacitance=array / weights["gain"], offset_a=offset, offset_b=offset,
+            comparator_noise=noise, sample_shift=settling["sample_shift"] * lsb,
+            **{f"settling_{kind}": settling[kind] * lsb for kind in SETTLING_KINDS},
             harmonic_2=harmonics[1], harmonic_3=harmonics[2],
             distortion_amplitude=harmonics[0], distortion_frequency=SWITCH_CYCLES / SWITCH_SAMPLES * 5e6,
             skew=skew, capacitor_sigma=capacitor_sigma, string_sigma=string_sigma)
-        dc = dataclasses.replace(parameters, offset_b=offset)
-        model_dc = Converter(dc)
+        model_dc = Converter(base)
         agreement = 0
         for level, code_a, code_b in transistors:
             model_a, model_b = model_dc.dc_codes(level * lsb)
             print(f"level {level:+7.1f} LSB: transistors {code_a} {code_b}, model {model_a} {model_b}")
             agreement = max(agreement, abs(model_a - code_a), abs(model_b - code_b))
 
+        # channel B half the trim step above A and below it, the worse kept
         amplitude = 10 ** (AMPLITUDE_DBFS / 20) * vref
-        converter = Converter(parameters)
-        record_1mhz = converter.sine(RECORD, CYCLES_1MHZ, SAMPLE_RATE, amplitude)
-        record_5mhz = converter.sine(RECORD, CYCLES_5MHZ, SAMPLE_RATE, amplitude)
-        sndr = analyse(record_1mhz, CYCLES_1MHZ).sndr_db
-        sndr_5mhz = analyse(record_5mhz, CYCLES_5MHZ).sndr_db
-        tone = half_rate_tone(record_1mhz, CYCLES_1MHZ)
+        kept, signs = worse_sign(base, step / 2, RECORD, CYCLES_1MHZ, SAMPLE_RATE, amplitude)
+        sndr_5mhz = {sign: analyse(Converter(case).sine(RECORD, CYCLES_5MHZ, SAMPLE_RATE, amplitude),
+                                   CYCLES_5MHZ).sndr_db for sign, (case, _, _) in signs.items()}
+        parameters = signs[kept][0]
+        budget = error_budget(parameters, RECORD, CYCLES_1MHZ, SAMPLE_RATE, amplitude)
     except (ModelError, RecordError) as error:
         fail(str(error))
 
-    # parameters kept beside the run, for the datasheet's plots
+    # parameters of the kept sign beside the run, for the datasheet's plots
     with open(os.path.join(folder, "model_parameters.json"), "w") as handle:
         json.dump(dataclasses.asdict(parameters), handle, indent=2)
 
@@ -352,19 +582,31 @@ def main():
     print(f"gain = {weights['gain']:.6f}")
     print(f"front_end_gain = {gain:.6f}")
     print(f"offset_mv = {offset * 1e3:.4f}")
-    print(f"settling_residue_lsb = {residue / lsb:.4f}")
     print(f"comparator_noise_mv = {noise * 1e3:.4f}")
     print(f"trim_step_mv = {step * 1e3:.4f}")
+    for kind in SETTLING_KINDS + ("sample_shift",):
+        print(f"settling_{kind}_lsb = {settling[kind]:.4f}")
+    print(f"settling_cpu_min = {settling_cpu:.2f}")
     print(f"switch_h2_dbc = {20 * np.log10(max(harmonics[1], 1e-12)):.2f}")
     print(f"switch_h3_dbc = {20 * np.log10(max(harmonics[2], 1e-12)):.2f}")
     print(f"ktc_noise_mv = {parameters.ktc_noise * 1e3:.4f}")
     print(f"capacitor_sigma_pct = {capacitor_sigma * 100:.4f}")
+    print(f"string_head_ohm = {head:.2f}")
+    print(f"string_body_ohm = {body:.2f}")
     print(f"string_sigma_pct = {string_sigma * 100:.4f}")
     print(f"skew_ps = {skew * 1e12:.2f}")
     print(f"dc_agreement_lsb = {agreement}")
-    print(f"half_rate_tone_lsb = {abs(tone.amplitude):.4f}")
-    print(f"sndr_4p9mhz_db = {sndr_5mhz:.3f}")
-    print(f"sndr_db = {sndr:.3f}")
+    for sign, name in ((1, "plus"), (-1, "minus")):
+        print(f"half_rate_tone_{name}_lsb = {signs[sign][2]:.4f}")
+        print(f"sndr_4p9mhz_{name}_db = {sndr_5mhz[sign]:.3f}")
+        print(f"sndr_{name}_db = {signs[sign][1]:.3f}")
+    print(f"channel_difference_sign = {kept}")
+    for line in budget:
+        print(f"budget_{line.name}_mv = {line.rms * 1e3:.4f}")
+        print(f"budget_{line.name}_sndr_db = {line.sndr_db:.3f}")
+    print(f"half_rate_tone_lsb = {max(tone for _, _, tone in signs.values()):.4f}")
+    print(f"sndr_4p9mhz_db = {min(sndr_5mhz.values()):.3f}")
+    print(f"sndr_db = {signs[kept][1]:.3f}")
 
 
 def array_capacitance(header, netlist, folder):
@@ -411,51 +653,38 @@ def sampling_skew(root, folder):
 
 
 def switch_harmonics(header, netlist, root, folder):
-    """Amplitude, h2 and h3 of the held samples of a short switch run, 3 cycles in 16."""
-    control = f"""\
-.control
-save v(top_p) v(top_n) v(vdd) v(vss)
-tran 0.5n {(SWITCH_SAMPLES + 2) * 200 + 60}n 0 5n
-let last = time[length(time) - 1]
-if last < {(SWITCH_SAMPLES + 2) * 200 + 55}n
-  echo "error: switch run stopped at $&last s"
-  quit 1
-end
-let held_all = v(top_p) - v(top_n)
-linearize held_all
-let held = vector({SWITCH_SAMPLES})
-let k = 0
-while k < {SWITCH_SAMPLES}
-  let index = 100 + 400 * (k + 2)
-  let held[k] = held_all[index]
-  let k = k + 1
-end
-set record = "$curplot"
-setplot new
-let sample = vector({SWITCH_SAMPLES})
-let held = {{$record}}.held
-setscale sample
-set wr_vecnames
-set wr_singlescale
-option numdgt=12
-wrdata model_switch_samples.txt held
-quit 0
-.endc
-.end
-"""
+    """Amplitude, h2 and h3 of the held samples of switch_sfdr's SFDR records, 3 cycles in 16.
+
+    The bench's own control section runs up to the records' file: one record
+    at the deck's tolerances and one at tighter ones. The harmonics come from
+    the tighter record, and the largest bin of the difference between the two
+    (DC and the signal left out) is their floor. A harmonic below the floor is
+    known only to lie below it, so the model is fed the floor.
+    """
+    bench = os.path.join(root, "benches/switch_sfdr.sp")
+    with open(bench) as handle:
+        text = handle.read()
+    last = "wrdata switch_sfdr_samples.txt held held_tight\n"
+    if text.count("\n.control\n") != 1 or text.count(last) != 1:
+        raise ModelError(f"{bench} no longer writes its SFDR records in one control section")
+    control = text[text.index("\n.control\n") + 1:text.index(last) + len(last)] + "quit 0\n.endc\n.end\n"
     frequency = SWITCH_CYCLES / SWITCH_SAMPLES * 5e6
-    run_batch(deck_from_bench(os.path.join(root, "benches/switch_sfdr.sp"), header, netlist, root,
-                              control=control,
-                              replace=[(".param fin    = 1.015625meg", f".param fin    = {frequency:.6g}")]),
+    run_batch(deck_from_bench(bench, header, netlist, root, control=control,
+                              replace=[(".param fin    = 937.5k", f".param fin    = {frequency:.6g}")]),
               folder, "model_switch")
-    samples = np.loadtxt(os.path.join(folder, "model_switch_samples.txt"), skiprows=1)
-    if samples.ndim != 2 or samples.shape[0] != SWITCH_SAMPLES:
-        raise ModelError(f"switch run wrote {samples.shape} held samples, {SWITCH_SAMPLES} expected")
-    power = power_spectrum(samples[:, -1] - samples[:, -1].mean())
+    samples = np.loadtxt(os.path.join(folder, "switch_sfdr_samples.txt"), skiprows=1, ndmin=2)
+    if samples.shape != (SWITCH_SAMPLES, 3):
+        raise ModelError(f"switch run wrote {samples.shape} held samples, ({SWITCH_SAMPLES}, 3) expected")
+    power = power_spectrum(samples[:, 2])
     fundamental = power[SWITCH_CYCLES]
+    error = power_spectrum(samples[:, 1] - samples[:, 2])
+    error[[0, SWITCH_CYCLES]] = 0.0
+    if error.max() <= 0.0:
+        raise ModelError("the two switch records are identical, so the tighter tolerances never took effect")
+    floor = float(np.sqrt(error.max() / fundamental))
     return (float(np.sqrt(2 * fundamental)),
-            float(np.sqrt(power[2 * SWITCH_CYCLES] / fundamental)),
-            float(np.sqrt(power[SWITCH_SAMPLES - 3 * SWITCH_CYCLES] / fundamental)))
+            max(float(np.sqrt(power[2 * SWITCH_CYCLES] / fundamental)), floor),
+            max(float(np.sqrt(power[SWITCH_SAMPLES - 3 * SWITCH_CYCLES] / fundamental)), floor))
 
 
 if __name__ == "__main__":

@@ -7,8 +7,8 @@ lofsartwin switch_sfdr
 * Parameters
 *-------------------------------------------------------------------------------
 
-* 13 cycles in 64 samples at 5 MS/s
-.param fin    = 1.015625meg
+* 3 cycles in 16 samples at 5 MS/s
+.param fin    = 937.5k
 .param amp    = 0.6
 .param tframe = 200n
 .param tedge  = 0.2n
@@ -30,8 +30,8 @@ rvss      0          vss_wire   0.5
 lvss      vss_wire   vss        1n
 
 * antiphase input, 200 Ohm and 1 pF per side
-* The sine record runs first. The second transient zeroes the sine and steps
-* vstep between full scale of one sign and the other.
+* The SFDR records run first. The step run zeroes the sine and steps vstep
+* between full scale of one sign and the other.
 vsrc_cm   cm         0          {vcm}
 vsine_p   sine_p     cm         sin(0 {amp}  {fin})
 vstep_p   src_p      sine_p     pwl(0 0)
@@ -108,14 +108,16 @@ xvdd_decap  vdd   vss  vdd_decap
 * Simulator
 *-------------------------------------------------------------------------------
 * Gear integration, because the trapezoidal rule rings on the fast inner nodes
-* and overstated the stress by up to 50 mV against a run with trtol = 1. With
-* bypass the held samples stay within 0.1 mV of that run, and the bench keeps
-* to its CPU budget.
-.option klu method=gear bypass=1
+* and overstated the stress by up to 50 mV against a run with trtol = 1.
+* The tolerance sets the bench's own floor. At the default reltol, with bypass
+* on, the held samples carried an error that read as a third harmonic at
+* -98 dBc, so reltol is tightened and bypass is left off. The SFDR records
+* below measure what remains in every run.
+.option klu method=gear bypass=0 reltol=1e-4
 
-* With bypass the operating point can settle on a false state with every
-* inverter near mid supply (vdd at 1.59 V and 0.24 A at ff, -40 C and 1.71 V,
-* 1.75 V and 0.27 A at 1.89 V), so the supplies, track and the driven
+* The operating point once settled on a false state with every inverter near
+* mid supply (vdd at 1.59 V and 0.24 A at ff, -40 C and 1.71 V, 1.75 V and
+* 0.27 A at 1.89 V, with bypass on), so the supplies, track and the driven
 * controls are set.
 .nodeset v(vdd)={vdd} v(vss)=0 v(vref)={vref} v(track)=0
 +        v(xsw_p.trackb)={vdd} v(xsw_n.trackb)={vdd}
@@ -127,14 +129,15 @@ xvdd_decap  vdd   vss  vdd_decap
 *-------------------------------------------------------------------------------
 * Control
 *-------------------------------------------------------------------------------
-* The sine record holds frames 0 to 65, and its held difference is read 6.5 ns
-* after track falls, at 50 ns + k * 200 ns on the 0.5 ns grid. Two frames
-* charge the boot capacitors first. The step run takes six frames at
+* Each SFDR record holds frames 0 to 17, and its held difference is read
+* 6.5 ns after track falls, at 50 ns + k * 200 ns on the 0.5 ns grid. Two
+* frames charge the boot capacitors first. The step run takes six frames at
 * alternate full-scale levels. Frames 2 and 3 each meet a full-scale step
 * between windows with the previous sample still on the top plates. Frames 4
 * and 5 take steps at the start and in the middle of the window, as the other
 * channel's step between its samples would, so each switch sees a rising and
-* a falling input at both places while it tracks.
+* a falling input at both places while it tracks. The stress sine record
+* holds frames 0 to 65 and puts each track edge at another phase of the sine.
 
 .control
 define vmax(a, b) (a + b + abs(a - b)) / 2
@@ -146,41 +149,54 @@ foreach side p n
 end
 
 *-------------------------------------------------------------------------------
-* Sine record
+* SFDR records
 *-------------------------------------------------------------------------------
+* 16 samples of 3 cycles, once at the deck's tolerances and once at tighter
+* ones that leave about a tenth of its error. The SFDR comes from the tighter
+* record, and the difference between the two is its floor. The tighter
+* tolerances hold for the step run too, because at the deck's own its steps
+* inside a window read up to 13 mV low.
 
-tran 0.5n 13.06u 0 5n
-set sine_plot = "$curplot"
-let last = time[length(time) - 1]
-if last < 13.05u
-  echo "switch_sfdr: sine record stopped at $&last s"
-  quit 1
-end
-let supply_error = abs(v(vdd)[0] - v(vss)[0] - @vvdd[dc])
-if supply_error > 10m
-  echo "switch_sfdr: false operating point, supply off by $&supply_error V"
-  quit 1
-end
+set record_names = ( bench tight )
+set record_plots = ( )
+foreach pass 1 2
+  set setting = $record_names[$pass]
+  if $pass eq 2
+    option reltol=3e-5 abstol=1e-13 vntol=1e-7 chgtol=1e-15
+  end
+  tran 0.5n 3.66u 0 1n
+  let last = time[length(time) - 1]
+  if last < 3.65u
+    echo "switch_sfdr: $setting SFDR record stopped at $&last s"
+    quit 1
+  end
+  let supply_error = abs(v(vdd)[0] - v(vss)[0] - @vvdd[dc])
+  if supply_error > 10m
+    echo "switch_sfdr: false operating point in the $setting SFDR record, supply off by $&supply_error V"
+    quit 1
+  end
 
-* held samples, frames 2 to 65
-let held_all = v(top_p) - v(top_n)
-linearize held_all
-let held = vector(64)
-let k = 0
-while k < 64
-  let index = 100 + 400 * (k + 2)
-  let held[k] = held_all[index]
-  let k = k + 1
+  * held samples, frames 2 to 17
+  let held_all = v(top_p) - v(top_n)
+  linearize held_all
+  let held = vector(16)
+  let k = 0
+  while k < 16
+    let index = 100 + 400 * (k + 2)
+    let held[k] = held_all[index]
+    let k = k + 1
+  end
+  set record_plots = ( $record_plots $curplot )
 end
-set record = "$curplot"
 setplot new
-let sample = vector(64)
-let held = {$record}.held
+let sample = vector(16)
+let held = {$record_plots[1]}.held
+let held_tight = {$record_plots[2]}.held
 setscale sample
 set wr_vecnames
 set wr_singlescale
 option numdgt=12
-wrdata switch_sfdr_samples.txt held
+wrdata switch_sfdr_samples.txt held held_tight
 
 *-------------------------------------------------------------------------------
 * Full-scale steps
@@ -230,6 +246,30 @@ let held_step = v(top_p) - v(top_n)
 linearize held_step
 let step_settling_lsb = abs(held_step[1300] - held_step[500]) / 2.34375m
 set step_plot_linear = "$curplot"
+
+*-------------------------------------------------------------------------------
+* Sine record
+*-------------------------------------------------------------------------------
+* 13 cycles in 64 samples, for the stress alone. It runs at the default
+* tolerances, which leave its stress within 3 mV of a run at reltol = 1e-5.
+
+option reltol=1e-3 abstol=1e-12 vntol=1e-6 chgtol=1e-14
+alter @vsine_p[sin] = [ 0  0.6 1.015625meg ]
+alter @vsine_n[sin] = [ 0 -0.6 1.015625meg ]
+alter @vstep_p[pwl] = [ 0 0 1u 0 ]
+alter @vstep_n[pwl] = [ 0 0 1u 0 ]
+tran 0.5n 13.06u 0 5n
+set sine_plot = "$curplot"
+let last = time[length(time) - 1]
+if last < 13.05u
+  echo "switch_sfdr: sine record stopped at $&last s"
+  quit 1
+end
+let supply_error = abs(v(vdd)[0] - v(vss)[0] - @vvdd[dc])
+if supply_error > 10m
+  echo "switch_sfdr: false operating point, supply off by $&supply_error V"
+  quit 1
+end
 setplot $step_plot
 
 *-------------------------------------------------------------------------------

@@ -1,42 +1,65 @@
 # ------------------------------------------------------------------------------
 # switch_sfdr_post.py               SFDR of the held switch samples
 # ------------------------------------------------------------------------------
-"""Read the held samples that switch_sfdr.sp wrote and print sfdr_db."""
+"""Read the two SFDR records that switch_sfdr.sp wrote and print sfdr_db and floor_db.
+
+The SFDR comes from the record at the tighter tolerances. Its floor is the
+largest bin of the difference between the two records, DC and the signal bin
+left out, in dB below the signal. A gain change between the runs lands in the
+signal bin and does not limit the SFDR. An SFDR above the floor is not
+resolved, so it is printed as the floor.
+"""
 
 import os
 import sys
 from pathlib import Path
 
-from lofsartwin.spectrum import RecordError, analyse
+import numpy as np
+
+from lofsartwin.spectrum import RecordError, analyse, power_spectrum
 
 SAMPLES_FILE = "switch_sfdr_samples.txt"
-LENGTH = 64
-CYCLES = 13
+COLUMNS = ["held", "held_tight"]
+LENGTH = 16
+CYCLES = 3
 
 
-def read_samples(path: Path) -> list:
-    """Return the held column of an ngspice wrdata file, index 0 to LENGTH - 1."""
+def read_columns(path: Path, names: list, length: int) -> list:
+    """Return the named columns of an ngspice wrdata file, sample 0 to length - 1."""
     if not path.is_file():
         raise RecordError(f"{path} is missing")
     lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    if not lines or lines[0] != ["sample", "held"]:
-        raise RecordError(f"{path} does not start with the header 'sample held'")
+    header = ["sample"] + names
+    if not lines or lines[0] != header:
+        raise RecordError(f"{path} does not start with the header '{' '.join(header)}'")
 
-    held = []
+    columns = [[] for _ in names]
     for number, fields in enumerate(lines[1:], start=2):
-        if len(fields) != 2:
-            raise RecordError(f"{path} line {number} has {len(fields)} fields, expected 2")
+        if len(fields) != len(header):
+            raise RecordError(f"{path} line {number} has {len(fields)} fields, expected {len(header)}")
         try:
-            index, value = float(fields[0]), float(fields[1])
+            values = [float(field) for field in fields]
         except ValueError:
             raise RecordError(f"{path} line {number} holds a value that is not a number") from None
-        if index != len(held):
-            raise RecordError(f"{path} line {number} has sample {fields[0]}, expected {len(held)}")
-        held.append(value)
+        if values[0] != len(columns[0]):
+            raise RecordError(f"{path} line {number} has sample {fields[0]}, expected {len(columns[0])}")
+        for column, value in zip(columns, values[1:]):
+            column.append(value)
 
-    if len(held) != LENGTH:
-        raise RecordError(f"{path} holds {len(held)} samples, expected {LENGTH}")
-    return held
+    if len(columns[0]) != length:
+        raise RecordError(f"{path} holds {len(columns[0])} samples, expected {length}")
+    return columns
+
+
+def floor_db(bench: list, tight: list) -> float:
+    """Level of the largest bin of the difference, in dB below the tighter record's signal."""
+    signal = analyse(tight, CYCLES).signal_power
+    analyse(bench, CYCLES)
+    error = power_spectrum(np.asarray(bench) - np.asarray(tight))
+    error[[0, CYCLES]] = 0.0
+    if error.max() <= 0.0:
+        raise RecordError("the two records are identical, so the tighter tolerances never took effect")
+    return float(10.0 * np.log10(signal / error.max()))
 
 
 def main() -> int:
@@ -45,11 +68,18 @@ def main() -> int:
         print("switch_sfdr_post: SIGNOFF_DIR is not set", file=sys.stderr)
         return 2
     try:
-        spectrum = analyse(read_samples(Path(folder) / SAMPLES_FILE), CYCLES)
+        bench, tight = read_columns(Path(folder) / SAMPLES_FILE, COLUMNS, LENGTH)
+        spectrum = analyse(tight, CYCLES)
+        floor = floor_db(bench, tight)
     except RecordError as error:
         print(f"switch_sfdr_post: {error}", file=sys.stderr)
         return 1
-    print(f"sfdr_db = {spectrum.sfdr_db:.2f}")
+
+    resolved = spectrum.sfdr_db <= floor
+    print(f"switch_sfdr_post: largest spur in bin {spectrum.spur_bin}, {spectrum.sfdr_db:.2f} dB below the "
+          f"signal, {'resolved' if resolved else 'below the floor'}")
+    print(f"sfdr_db = {min(spectrum.sfdr_db, floor):.2f}")
+    print(f"floor_db = {floor:.2f}")
     return 0
 
 

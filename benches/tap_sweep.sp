@@ -13,7 +13,7 @@ lofsartwin tap_sweep
 .param tedge  = 0.15n
 
 * logic clock-to-control at this corner, read back by the control section
-.include $ROOT/benches/logic_delay.spice
+.include $ROOT/build/flow/logic_delay.spice
 vtco      tco_probe  0    {tco}
 
 * controls of step k change at ta(k), at the logic side of the interface cells

@@ -106,6 +106,23 @@ showed them.
    before the first window. That case then reads 1.924 V and ff, 1.71 V and
    -40 C reads 1.746 V, as before (switch_sfdr, schematic).
 
+1.12 Switch SFDR read the bench's own error
+   With bypass and the default tolerances, the held samples carried an error
+   that read as a third harmonic at -98.6 dBc at tt, so switch_sfdr printed
+   97.6 dB at tt and 87.7 dB at ss_cold against 111.4 and 94.4 dB for a
+   converged run (reltol 1e-5, 1 ns step cap, whose harmonics moved by less
+   than 1.2 dB from the next looser setting and 0.13 dB to the next
+   tighter). Bypass is off, and the SFDR comes from a 16-sample record of 3
+   cycles run at reltol 1e-4 and again at 3e-5. The largest bin of their
+   difference is the floor, printed beside the SFDR, and its third harmonic
+   agrees with the converged run's within 0.6 dB at every corner.
+
+1.13 Steps inside the tracking window read low
+   At the old tolerances the step run under-resolved the overshoot of a
+   step in mid-window and read 1.808 V against 1.835 V converged at tt, and
+   1.902 V against 1.923 V at ff, 1.89 V and -40 C. The step run takes the
+   tighter tolerances and reads within 1.1 mV of the converged run.
+
 2 Capacitor array
 =================
 
@@ -505,6 +522,25 @@ showed them.
    decision counts on two seeds at tt, in 241 s against 260 s for both
    (signoff sim, two runs side by side), so both take it.
 
+6.20 Floor of the long switch record checked on a short one
+   A first cut kept the SFDR on the 64-sample record and checked its floor
+   on a 16-sample record at two tolerances. Single samples of the long
+   record carried errors up to 15.5 uV that the short record never saw, so
+   the floor read 124.4 dB against a true 119.7 dB at tt. The SFDR is now
+   taken from the record on which the floor is measured.
+
+6.21 Tighter switch record identical to the first
+   ``if $setting eq tight`` in the control section compares vectors, not
+   strings, so both SFDR records ran at the deck's tolerances and their
+   difference was zero. The pass is told by a number, and the post script
+   and the model fail when the two records are identical.
+
+6.22 Model bench without the settling decks' register
+   Once the model ran dac_settling, tap_sweep and fine_search, every model
+   run stopped on an unknown subcircuit, because those decks register the
+   decisions in dfxtp_1 and the model's cell list lacked it. The cell is on
+   the list.
+
 7 Comparator layout
 ===================
 
@@ -540,9 +576,10 @@ showed them.
    The code register resets to 512 on the falling edge, and the kit has no
    falling-edge register with a set, so synthesis built the MSB from a
    rising-edge set register behind a clock inverter, 0.3 ns after the other
-   controls. The synthesis script now maps every control to dfbbn_1, clocked
-   straight from clk (1.18 to 1.23 ns at ss_n40C_1v60 in a timing run of the
-   synthesised netlist).
+   controls. The project's synthesis script then mapped every control to
+   dfbbn_1, clocked straight from clk (1.18 to 1.23 ns at ss_n40C_1v60 in a
+   timing run of that netlist). That script is gone (8.7), and the routed
+   netlist's MSB leaves dfbbn_1 through the clock tree (8.4).
 
 8.2 Unknown data after reset
    result loaded at falling edge 11 and data at rising edge 0 whether or not
@@ -576,3 +613,28 @@ showed them.
    This OpenSTA rejects ``set_timing_derate -early 0.95 -late 1.05`` in one
    command (STA-0110), so the constraints set the early and late derates in
    two.
+
+8.7 Two syntheses
+   The logic bench, its reset test and the netlist tests read the netlist of
+   the project's own synthesis script (24 dfbbn_1, 24 dfrtn_1 and 2 dfstp_1,
+   a cell that the flow's don't-use list forbids), while the flow routed its
+   own synthesis (2 dfbbn_1, 46 dfrtn_1 and 2 dfbbp_1). The script is gone.
+   The routed netlist, written from the final database without tap and fill
+   cells, is the one that Icarus, the tests, adc_power and the timing read,
+   and the don't-use list is the platform's with the project's additions.
+
+8.8 Fanout check crashed the timing
+   With no fanout limit set by the platform, the SDC or the Liberty views,
+   ``sta::max_fanout_violation_count`` ended OpenROAD with signal 11. The
+   constraints set a limit of 16, above the clock tree's leaf fanout of 11,
+   and the timing script fails when no limit is found. A trial limit of 10
+   counted 18 violations.
+
+8.9 Power over its limit after the fanout repair
+   With the fanout limit, the repair replaced the reset synchroniser's single
+   buffer (64 loads) by a tree of buf_4, and the new placement gave the clock
+   tree other dummy loads (three bufinv_16, a clkinv_4 and more) that switch
+   every cycle. adc_power at tt rose from 0.785 to 0.8125 mW, over the
+   0.8 mW limit. The clock tree is now built without dummy loads, which gave
+   0.765 mW, 17.0 ps of routed skew on the sampling edges and 0.313 and
+   0.149 ns of derated slack at the slow and fast corners.

@@ -19,8 +19,9 @@ arithmetic, added R3-1 to R3-15, and the review of the model, the
 measurement code and the logic added R4-1 to R4-9. A review of the built
 converter, its model, logic and claims, and of the plan's sections on worst
 cases and the drawn channel, found R5-1 to R5-16, of which the worst cases,
-the comparator's reads and the CI time are covered here (R5-1 to R5-5,
-R5-12, R5-14 and R5-15). Each row gives the failing case, its
+the comparator's reads, the CI time, the logic netlist and delays, the
+model's terms and the switch bench's floor are covered here (R5-1 to R5-12,
+R5-14 and R5-15). Each row gives the failing case, its
 severity, the fix and the run or test that covers it. A row whose cover is not
 built yet says so, and the missing part is listed in ``signoff/pending``.
 
@@ -327,12 +328,12 @@ The findings and their cover are listed in the table below.
        rising-edge set cell behind a clock inverter, left 0.3 ns after the
        other controls.
      - Moderate
-     - Synthesis maps every control to dfbbn_1. The stock flow, which
-       synthesises on its own, has the rising-edge set registers on its
-       don't-use list, so its MSB leaves dfbbn_1 and the other controls
-       dfrtn_1, each clocked straight from clk.
-     - tests/test_synth_netlist.py, logic_flow (latest control 2.08 ns at
-       ss_n40C_1v60).
+     - The stock flow, the one synthesis since R5-6, has the rising-edge
+       set registers on its don't-use list, so the MSB leaves dfbbn_1 and
+       the other controls dfrtn_1, each fed from clk through clock-tree
+       buffers and no inverter.
+     - tests/test_routed_netlist.py, logic_flow (latest control 2.08 ns at
+       ss_n40C_1v60, controls within 0.53 ns of each other).
    * - R4-5
      - result and data loaded undefined values before the first complete
        frame, so data[0] was unknown for 200 ns after reset.
@@ -343,8 +344,9 @@ The findings and their cover are listed in the table below.
    * - R4-6
      - Synthesis had no don't-use list and mapped lpflow isolation cells.
      - Minor
-     - The stock flow's don't-use list in the synthesis script.
-     - tests/test_synth_netlist.py.
+     - The stock flow's don't-use list, with the project's additions, in
+       the one synthesis (R5-6).
+     - tests/test_routed_netlist.py.
    * - R4-7
      - The logic had no bench, no reset test and no routed timing.
      - Serious
@@ -418,6 +420,72 @@ The findings and their cover are listed in the table below.
        the other side from the outputs fails the run (design note 4.9).
      - comparator_trim, comparator_offset, comparator_speed, channel_offset
        and the model, and tests/test_decision.py.
+   * - R5-6
+     - The logic bench, its reset test and the netlist tests read the
+       netlist of a second synthesis, which differed from the routed one and
+       used a cell of the flow's don't-use list.
+     - Moderate
+     - One synthesis, the flow's. The routed netlist, written from the final
+       database without tap and fill cells, is the one that Icarus, the
+       tests, adc_power and the timing read, and the don't-use list is the
+       platform's with the project's additions (design note 8.7).
+     - logic_bench and logic_reset on the routed netlist,
+       tests/test_routed_netlist.py (every control a falling-edge register
+       fed through buffers alone from clk, no don't-use cell), and the fault
+       channel_b_five_behind, which now reruns the flow on the patched RTL.
+   * - R5-7
+     - The decks and the model typed in the logic delays, nothing compared
+       them with the flow, ff_hot took the -40 C figure, and the electrical
+       checks counted in no row.
+     - Moderate
+     - logic_flow writes the latest clock-to-control delay of every timed
+       Liberty corner (ff_100C_1v95 now included) into one generated file,
+       which every deck and the model read. The slow corner keeps the 2.5 ns
+       bound. Slew, capacitance and fanout violations count in
+       logic_routing, under a fanout limit of 16 (design notes 8.8 and 8.9).
+     - logic_flow fails when the generated file disagrees with its own
+       timing, tests/test_logic_delay.py runs the file through ngspice at
+       five supplies and temperatures against the model's reading, and
+       logic_routing counts the electrical violations.
+   * - R5-8
+     - The half-step channel difference took the sign that the fixed
+       mismatch draw partly cancels.
+     - Moderate
+     - The model runs both signs and keeps the lower SNDR and the larger
+       tone, here and in the trim-drift record.
+     - model_sndr at every corner, and tests/test_model.py.
+   * - R5-9
+     - The settling term came from one move of one channel read at one
+       instant, 34 times below dac_settling at ss_cold.
+     - Serious
+     - The model runs dac_settling, tap_sweep and fine_search at its corner
+       and applies the worst residue of each kind of decision (own coarse
+       and tree moves, the other channel's tree move, return to 512,
+       sampling edge and coarse moves, and the shift of the held sample) at
+       full size with a random sign where the frame puts it.
+     - model_sndr at every corner, whose budget prints the settling term
+       alone, and tests/test_model.py.
+   * - R5-10
+     - The datasheet charged the skew as if every sample were late, and its
+       reason for the record beating the sum of powers was not what the
+       model does.
+     - Minor
+     - The model bench prints each term of the budget alone with
+       quantisation, their sum of powers and the full record, and the
+       datasheet's budget is those figures.
+     - model at every corner, and tests/test_model.py (skew as the image
+       tone, noise terms at their own rms).
+   * - R5-11
+     - The switch bench's SFDR read its own numerical error (a third
+       harmonic at -98.6 dBc at tt with bypass), and the model took its
+       harmonics from the same run.
+     - Serious
+     - Tolerances were tightened until the harmonics moved by less than
+       1.2 dB. The SFDR now comes from a 16-sample record run at two
+       tolerances, whose difference is the floor printed beside it, and the
+       model is fed the floor for a harmonic below it (design note 1.12).
+     - switch_sfdr at every corner with floor_db beside sfdr_db, and
+       tests/test_switch_sfdr_post.py.
    * - R5-12
      - 3.6 sigma of cover cannot hold beside a 1 mV step at ff_hot with the
        landed sigma, since range and step scale together.

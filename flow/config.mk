@@ -19,7 +19,9 @@ export FAST_LIB_FILES   = $(LIBERTY_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 # The MSB of each code resets to one on the falling edge. With the kit's
 # rising-edge set registers available, synthesis builds it from one of them
 # behind a clock inverter, 0.3 ns later than the other controls. Without them
-# it takes dfbbn_1, which is clocked on the falling edge directly.
+# it takes dfbbn_1, a falling-edge register like the dfrtn_1 of the other
+# controls, and the clock tree reaches both through buffers alone. These
+# cells add to the platform's own list.
 export DONT_USE_CELLS += sky130_fd_sc_hd__dfstp_* sky130_fd_sc_hd__dfsbp_*
 
 # Floorplan and repair
@@ -28,6 +30,12 @@ export PLACE_DENSITY      = 0.55
 export HOLD_SLACK_MARGIN  = 0.1
 export SETUP_SLACK_MARGIN = 0.1
 export TNS_END_PERCENT    = 100
+
+# The tree builder balances its leaves with dummy loads on the clock, which
+# switch every cycle and whose number and size follow the placement. They are
+# left out, so that the clock power does not move with every flow change.
+# CTS_ARGS replaces the flow's own arguments, so those are repeated here.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -dont_use_dummy_load
 
 # The resizer sizes each port buffer on its own, which left the two track
 # outputs behind different cells. The registers drive the ports directly

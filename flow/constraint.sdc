@@ -23,6 +23,15 @@ set_timing_derate -early 0.95
 set_timing_derate -late  1.05
 
 # ------------------------------------------------------------------------------
+# Design rules
+# ------------------------------------------------------------------------------
+# Neither the platform nor the Liberty views limit fanout, so the constraints
+# set one for the repair and the fanout check to hold. 16 stays above the
+# clock tree's leaf fanout (11), which the tree builder sets on its own.
+
+set_max_fanout 16 [current_design]
+
+# ------------------------------------------------------------------------------
 # Inputs
 # ------------------------------------------------------------------------------
 # The comparator decides within 3 ns of the rising edge through its clock gate.

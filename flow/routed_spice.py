@@ -4,9 +4,8 @@
 # ------------------------------------------------------------------------------
 """Write the routed lofsartwin_logic as a subcircuit of kit cells and wire loads.
 
-Every placed cell with transistors is kept (clock tree, buffers, decap cells),
-and each routed net gets its total capacitance from 6_final.spef as one
-capacitor to vss. The subcircuit has the name and ports of the synthesised one.
+The cells come from the Yosys JSON of routed_netlist.py, and each routed net
+gets its total capacitance from 6_final.spef as one capacitor to vss.
 """
 
 import json
@@ -14,7 +13,6 @@ import os
 import re
 import subprocess
 import sys
-import tempfile
 
 from netlist_spice import spice_name
 
@@ -36,50 +34,8 @@ def run(command, what, **options):
 
 
 # ------------------------------------------------------------------------------
-# Kit cells
+# Cells
 # ------------------------------------------------------------------------------
-
-def empty_kit_cells(kit):
-    """Names of the kit subcircuits that hold no device, such as tap and fill."""
-    empty = []
-    name = None
-    devices = 0
-    with open(kit) as handle:
-        for line in handle:
-            word = line.split()[0].lower() if line.strip() else ""
-            if word == ".subckt":
-                name, devices = line.split()[1], 0
-            elif word == ".ends" and name is not None:
-                if devices == 0 and name.startswith("sky130_fd_sc_hd__"):
-                    empty.append(name)
-                name = None
-            elif name is not None and word[:1] in ("x", "m", "r", "c", "d"):
-                devices += 1
-    if not empty:
-        raise NetlistError(f"no empty subcircuit found in {kit}")
-    return empty
-
-
-# ------------------------------------------------------------------------------
-# Routed netlist through Yosys JSON
-# ------------------------------------------------------------------------------
-
-def routed_json(work, liberty, empty):
-    verilog = os.path.join(work, "routed.v")
-    netlist = os.path.join(work, "routed.json")
-    script = os.path.join(work, "write_verilog.tcl")
-    with open(script, "w") as handle:
-        handle.write(f"read_db {os.path.join(RESULTS, '6_final.odb')}\n"
-                     f"write_verilog -remove_cells {{{' '.join(empty)}}} {verilog}\n")
-    run(["openroad", "-no_init", "-no_splash", "-exit", "-threads", "1", script],
-        "writing the routed Verilog")
-
-    run(["yosys", "-q", "-p",
-         f"read_liberty -lib {liberty}; read_verilog {verilog}; "
-         f"hierarchy -check -top {TOP}; write_json {netlist}"],
-        "reading the routed Verilog into Yosys")
-    return netlist
-
 
 def write_subcircuit(netlist, target):
     script = os.path.join(os.path.dirname(os.path.abspath(__file__)), "netlist_spice.py")
@@ -166,23 +122,18 @@ def add_wire_caps(target, caps, nodes):
 
 
 def main():
-    if len(sys.argv) != 2:
-        sys.exit("usage: routed_spice.py OUT.spice")
-    target = sys.argv[1]
-    kit_root = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
-                            "sky130A/libs.ref/sky130_fd_sc_hd")
-    kit = os.path.join(kit_root, "spice", "sky130_fd_sc_hd.spice")
-    liberty = os.path.join(kit_root, "lib", "sky130_fd_sc_hd__tt_025C_1v80.lib")
+    if len(sys.argv) != 3:
+        sys.exit("usage: routed_spice.py ROUTED.json OUT.spice")
+    netlist, target = sys.argv[1:]
 
     try:
-        for name in ("6_final.odb", "6_final.spef"):
-            if not os.path.isfile(os.path.join(RESULTS, name)):
-                raise NetlistError(f"{name} is missing from {RESULTS}; run make flow")
-        with tempfile.TemporaryDirectory(dir="/tmp") as work:
-            netlist = routed_json(work, liberty, empty_kit_cells(kit))
-            write_subcircuit(netlist, target)
-            total = add_wire_caps(target, spef_net_caps(os.path.join(RESULTS, "6_final.spef")),
-                                  net_nodes(netlist))
+        spef = os.path.join(RESULTS, "6_final.spef")
+        if not os.path.isfile(spef):
+            raise NetlistError(f"6_final.spef is missing from {RESULTS}; run make flow")
+        if not os.path.isfile(netlist):
+            raise NetlistError(f"{netlist} is missing; run make routed")
+        write_subcircuit(netlist, target)
+        total = add_wire_caps(target, spef_net_caps(spef), net_nodes(netlist))
     except (NetlistError, OSError, KeyError, ValueError) as error:
         if os.path.exists(target):
             os.remove(target)

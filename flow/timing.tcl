@@ -8,8 +8,8 @@ set results $::env(FLOW_RESULTS)
 set liberty $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 set reports $::env(TIMING_REPORTS)
 
-set corners  {tt_025C_1v80 ss_n40C_1v60 ss_100C_1v60 ff_n40C_1v95}
-set derated  {ss_n40C_1v60 ss_100C_1v60 ff_n40C_1v95}
+set corners  {tt_025C_1v80 ss_n40C_1v60 ss_100C_1v60 ff_n40C_1v95 ff_100C_1v95}
+set derated  {ss_n40C_1v60 ss_100C_1v60 ff_n40C_1v95 ff_100C_1v95}
 set controls {track_a track_b compare_enable_a compare_enable_b code_a[*] code_b[*]}
 
 # ------------------------------------------------------------------------------
@@ -76,11 +76,23 @@ foreach corner $derated {
         -format full_clock_expanded -digits 3 >> $reports/hold_$corner.rpt
 }
 
-# slew and capacitance limits of the Liberty views over every corner
-set electrical [expr {[sta::max_slew_violation_count] + [sta::max_capacitance_violation_count]}]
-puts "result electrical $electrical"
-report_check_types -max_slew -max_capacitance -violators > $reports/electrical.rpt
+# ------------------------------------------------------------------------------
+# Slew, capacitance and fanout limits
+# ------------------------------------------------------------------------------
+# Slew and capacitance take the limits of the Liberty views at every corner,
+# and fanout the limit of the constraints. This OpenSTA crashes when it counts
+# fanout with no limit set, so the limit is checked first.
 
+if {[sta::max_fanout_check_limit] >= 1e29} {
+    puts "result no_fanout_limit"
+} else {
+    puts "result electrical [sta::max_slew_violation_count] [sta::max_capacitance_violation_count] [sta::max_fanout_violation_count]"
+    report_check_types -max_slew -max_capacitance -max_fanout -violators > $reports/electrical.rpt
+}
+
+# ------------------------------------------------------------------------------
+# Control budget
+# ------------------------------------------------------------------------------
 # worst control at the slow corner, with the falling edge and its budget
 set path [lindex [find_timing_paths -to [get_ports $controls] -path_delay max \
                       -scenes ss_n40C_1v60] 0]

@@ -114,7 +114,7 @@ project's 3.6 sigma trim cover goal.
 | model_sndr | at least 57 dB | 60.47 dB at ff_hot (60.72 at tt, 60.88 at ss_cold) | model, every corner, from this corner's block runs |
 | model_sndr_stretch | at least 58.5 dB | as above | as above |
 | model_agreement | at most 1 LSB | 1 LSB at tt and ss_cold, 0 at ff_hot | model against its own converter run at four levels, every corner |
-| logic_bench | 0 failures | 0 | logic_bench, Icarus on the RTL and on the synthesised netlist |
+| logic_bench | 0 failures | 0 | logic_bench, Icarus on the RTL and on the routed netlist |
 | logic_reset | 0 unknown outputs | 0 | logic_bench, decisions unknown until their first evaluation |
 | logic_routing | 0 violations | 0 | logic_flow, stock OpenROAD flow |
 | logic_slack_slow | at least 0 ns | 0.319 ns | logic_flow, ss_n40C_1v60 with 5 % derate |
@@ -125,9 +125,20 @@ figure, and three sigma is the rule. The model also prints the SNDR near
 4.9 MHz (59.35 to 60.09 dB) and the tone at half the sample rate, taking half
 the trim step of the corner as the channel difference (0.046 to 0.076 LSB).
 logic_flow holds every DAC and tree control within 2.5 ns of the falling
-clock edge at ss_n40C_1v60 with derate (latest 2.08 ns without it, 1.01 ns at
-tt and 0.70 ns at ff_n40C_1v95), both track outputs leave dfrtn_1 registers,
-and the routed skew of their falling (sampling) edges is 28.7 ps at worst.
+clock edge at ss_n40C_1v60 with derate. Every control leaves a falling-edge
+register on a leaf of the clock tree, which reaches it from clk through two
+clkbuf_16 stages and no inverter. The MSB of each code leaves dfbbn_1, the
+kit's falling-edge register with a set, the other 22 controls and both track
+outputs leave dfrtn_1, and the reset synchroniser is two dfbbp_1. The routed
+skew of the track outputs' falling (sampling) edges is 17.0 ps at worst, and
+the controls of a corner leave within 0.53 ns of each other (ss_n40C_1v60;
+logic_flow fails beyond 0.6 ns). logic_flow writes the latest
+clock-to-control delay of each timed corner into build/flow/logic_delay.spice,
+which every deck and the model read: 1.016 ns at tt_025C_1v80, 0.697 ns at
+ff_100C_1v95 (ff_hot), 0.699 ns at ff_n40C_1v95 (the fast cold crossings),
+and the 2.5 ns bound of the constraints below 1.75 V (routed 2.083 ns at
+ss_n40C_1v60 and 1.886 ns at ss_100C_1v60). logic_flow fails when that file
+disagrees with its own timing.
 
 fine_search runs both channels through interleaved frames whose fine
 searches land on the weakest taps (side n through taps 16, 24, 28, 26, 25 and
@@ -137,11 +148,12 @@ the worst fine decision leaves 0.202 LSB (the move from tap 16 to 24), the
 worst coarse decision beside the other channel's fine moves 0.122 LSB, and
 the other channel's fine moves shift a sample by at most 0.017 LSB.
 `make fine-search-corners` runs it at tt and ff_hot, which gave 0.063 and
-0.048 LSB on the tree of commit 090ca4d (`signoff sim`). At ss_cold switch_sfdr read 93.1 dB on the trees of commit 5d22629, 94.8 dB
-in the CI run of commit 090ca4d and 87.7 dB here, where only the trees and
-the bench's operating point changed. Its bypass holds the held samples
-within about 0.1 mV, some 82 dB below full scale, so the bench does not
-resolve figures far above that, and the limit is 68 dB.
+0.048 LSB on the tree of commit 090ca4d (`signoff sim`). switch_sfdr takes
+its SFDR from a 16-sample record of 3 cycles, run once at the deck's
+tolerances and once at tighter ones. The largest bin of their difference is
+the bench's floor, printed as floor_db, and an SFDR above it would be
+printed as the floor. Its earlier figures (87.7 to 97.6 dB with bypass on)
+were the bench's own error (design note 1.12).
 
 The first data_valid of adc_dc comes at 367.6 ns (tt), 369.6 ns (ss_cold) and
 368.0 ns (ff_hot), with the first word of channel B's first complete frame
@@ -223,9 +235,9 @@ second builds everything and passes the tests.
     make dc
     make test
 
-`.ci/run` builds everything from source (the co-simulation library, the
-synthesised logic, and the logic through the stock OpenROAD flow with its
-routed transistor netlist), runs `make test`, prints the pending list and then runs `signoff run` on every configuration in `signoff/`:
+`.ci/run` builds everything from source (the co-simulation library, and the
+logic through the stock OpenROAD flow with its routed Verilog, JSON and
+transistor netlists and the logic delays that the decks read), runs `make test`, prints the pending list and then runs `signoff run` on every configuration in `signoff/`:
 `lofsartwin.toml` (every row of the specification, kind models),
 `comparator.toml` (the drawn comparator's DRC, LVS and trim step, kind analog)
 and `crossed.toml` (the crossed corners kept as rows). The two small
@@ -247,12 +259,17 @@ channel_b_five_behind runs channel B five cycles behind channel A and fails
 logic_bench. trim_unit_open removes the via that joins one bit-3 trim unit to
 drain_p in the layout, and fails LVS.
 
-Four records run outside CI as make targets. `make channel-offset-cold` runs
+Five records run outside CI as make targets. `make channel-offset-cold` runs
 channel_offset at ss_cold with the ten seeds of the row, `make
 fine-search-corners` runs fine_search at tt and ff_hot, `make layout`
 redraws the comparator, and `make plots` draws the datasheet's spectrum,
 DNL and INL, and trim plots through the model and prints the pairs trimmed
 at tt read at the other corners (recorded in the datasheet, section 7).
+`make sine` converts a coherent full-scale sine of 64 samples on the whole
+converter at tt (benches/adc_sine.sp, through the study configuration
+benches/adc_sine.toml, which lies outside signoff/ so that CI does not run
+it) and compares it code by code with the model's noise-off codes of the
+same held inputs (datasheet, section 6).
 
 ## 5 Layout
 
@@ -281,8 +298,8 @@ The files are arranged as below.
 | layout/ | the comparator's layout script and the .mag text it writes |
 | rtl/ | sar_channel, sequencer, lofsartwin_logic and the co-simulation wrapper |
 | benches/ | ngspice decks and the search scripts of the rows |
-| flow/ | logic synthesis to sky130_fd_sc_hd, the OpenROAD flow script and the SPICE netlist writers |
-| python/lofsartwin/ | error and noise model, FFT and half-rate tone, INL and DNL, ngspice session and trim search |
+| flow/ | flow settings and constraints, the flow and timing scripts, and the routed netlist writers |
+| python/lofsartwin/ | error and noise model, FFT and half-rate tone, INL and DNL, ngspice session, trim search and the logic delay of a corner |
 | signoff/ | sign-off configurations, the specification's limits and the pending list |
 | tests/ | tests of the model, the measurement code, the logic netlist and the search, their cases and the planted faults |
 | doc/ | datasheet, design review table, design notes, the plots and the scripts that draw them |
