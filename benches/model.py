@@ -668,10 +668,10 @@ def switch_harmonics(header, netlist, root, folder):
     if text.count("\n.control\n") != 1 or text.count(last) != 1:
         raise ModelError(f"{bench} no longer writes its SFDR records in one control section")
     control = text[text.index("\n.control\n") + 1:text.index(last) + len(last)] + "quit 0\n.endc\n.end\n"
-    frequency = SWITCH_CYCLES / SWITCH_SAMPLES * 5e6
-    run_batch(deck_from_bench(bench, header, netlist, root, control=control,
-                              replace=[(".param fin    = 937.5k", f".param fin    = {frequency:.6g}")]),
-              folder, "model_switch")
+    with open(os.path.join(root, "benches/switch_front.spice")) as handle:
+        if "\n.param fin    = 937.5k\n" not in handle.read():
+            raise ModelError("the switch bench's records no longer run at 937.5 kHz, 3 cycles in 16 samples")
+    run_batch(deck_from_bench(bench, header, netlist, root, control=control), folder, "model_switch")
     samples = np.loadtxt(os.path.join(folder, "switch_sfdr_samples.txt"), skiprows=1, ndmin=2)
     if samples.shape != (SWITCH_SAMPLES, 3):
         raise ModelError(f"switch run wrote {samples.shape} held samples, ({SWITCH_SAMPLES}, 3) expected")

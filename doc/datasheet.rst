@@ -119,7 +119,7 @@ The converter is specified over the conditions below.
 5 Electrical characteristics
 ============================
 
-The characteristics below come from the CI run of commit b78e01a on a clean
+The characteristics below come from the CI run of commit FINALCI on a clean
 clone, unless the table names another run. Each figure names its bench, its
 corner and the netlist that gave it: the extracted comparator layout, the
 other blocks as schematic transistors with wire-load estimates, and the model
@@ -137,20 +137,30 @@ Comparator figures are the worst of -40 and 125 C at each corner.
      - Bench, corner, netlist
    * - SNDR at 0.9985 MHz, -0.5 dBFS, 10 MS/s
      - at least 57 dB
-     - 60.47 dB at ff_hot (60.72 at tt, 60.88 at ss_cold)
-     - model, every corner, from block runs
+     - 59.08 dB at ss_cold (60.35 at tt, 59.99 at ff_hot)
+     - model, every corner, from block runs, the lower of the two signs of
+       the channel difference
    * - SNDR at 4.89 MHz, -0.5 dBFS
      - printed
-     - 59.35 dB at ff_hot (59.86 at tt, 60.09 at ss_cold)
+     - 58.87 dB at ss_cold (59.94 at tt, 59.56 at ff_hot)
      - model, every corner, as above
    * - Tone at half the sample rate
      - printed
-     - 0.076 LSB at ff_hot (0.057 at tt, 0.046 at ss_cold)
-     - model, half the trim step as the channel difference, as above
+     - 0.112 LSB at ff_hot (0.097 at tt, 0.074 at ss_cold)
+     - model, half the trim step as the channel difference, the larger of
+       the two signs, as above
    * - DC error, eight levels per channel
      - at most 4 LSB
      - 3 LSB at tt and ff_hot, 2 LSB at ss_cold
      - adc_dc, transistors with co-simulated logic
+   * - Gain error, line fitted to the sixteen DC codes
+     - printed
+     - +0.684 % at ff_hot (+0.610 at tt, +0.538 at ss_cold)
+     - adc_dc, as above, both channels alike
+   * - Offset error, line fitted to the sixteen DC codes
+     - printed
+     - +0.07 LSB at tt (-0.05 at ss_cold, -0.06 at ff_hot)
+     - adc_dc, as above, both channels alike
    * - Model against transistors, DC codes
      - at most 1 LSB
      - 1 LSB at tt and ss_cold, 0 at ff_hot
@@ -189,13 +199,14 @@ Comparator figures are the worst of -40 and 125 C at each corner.
      - 0.34 mV (0.23 mV at ss_cold)
      - channel_offset, ten seeds, schematic with the extracted comparator
        (ss_cold by ``make channel-offset-cold`` on commit 2eadd14)
-   * - Sampling switch SFDR, 1 MHz full scale
+   * - Sampling switch SFDR, 0.94 MHz full scale
      - at least 68 dB
-     - 87.7 dB at ss_cold
-     - switch_sfdr, schematic
+     - 94.63 dB at ss_cold (110.47 at tt, 104.73 at ff_hot)
+     - switch_sfdr, schematic, against the bench's own floor of 112.03 dB
+       (122.54 at tt, 114.96 at ff_hot)
    * - Switch device voltage, sine and full-scale steps
      - at most 1.95 V
-     - 1.920 V at ff_hot, 1.924 V at ff, 1.89 V and -40 C
+     - 1.919 V at ff_hot, 1.924 V at ff, 1.89 V and -40 C
      - switch_sfdr with steps inside and outside a tracking window,
        schematic
    * - DAC, tree and vref residue at a decision
@@ -220,86 +231,116 @@ tie keeps the trim cover at ss_cold short of its 3.6 sigma goal.
 6 SNDR budget
 =============
 
-The SNDR budget below adds the measured terms of the model at each corner
-as powers, in input-referred differential rms. The quantisation and DAC terms
-are fixed by the converter, and the others come from that corner's block runs
-in the model bench (runs of commit e7d0bf2 at tt and ff_hot and of commit
-c7d7e2c at ss_cold).
+The model bench prints the budget below at each corner (CI run of commit
+FINALCI). Each term is turned on alone beside quantisation, in a record of the
+same mismatch draw, and its input-referred differential rms is the record's
+noise and distortion power less that of quantisation alone. The sum adds the
+terms as powers, and the last line is the model's record with every term on.
+The channel difference takes the sign that gives the lower SNDR, and the
+settling term applies the worst residue of each kind of decision from that
+corner's dac_settling, tap_sweep and fine_search runs where the frame puts
+it.
 
 .. list-table::
    :header-rows: 1
    :widths: 40 20 20 20
 
-   * - Term (mV rms)
+   * - Term, mV rms (SNDR with it alone)
      - tt
      - ss_cold
      - ff_hot
    * - Quantisation
-     - 0.677
-     - 0.677
-     - 0.677
+     - 0.674 (61.50 dB)
+     - 0.677 (61.46 dB)
+     - 0.672 (61.53 dB)
    * - Comparator noise (.noise estimate)
-     - 0.244
-     - 0.203
-     - 0.295
+     - 0.242 (60.97 dB)
+     - 0.212 (61.06 dB)
+     - 0.274 (60.86 dB)
    * - kT/C
-     - 0.045
-     - 0.037
-     - 0.056
-   * - Offset tone at half the sample rate
-     - 0.190
-     - 0.152
-     - 0.235
+     - 0.048 (61.48 dB)
+     - 0.038 (61.45 dB)
+     - 0.052 (61.50 dB)
+   * - Channel difference, half the trim step
+     - 0.200 (61.13 dB)
+     - 0.135 (61.29 dB)
+     - 0.246 (60.98 dB)
    * - Sampling distortion
-     - 0.012
-     - 0.039
-     - 0.016
+     - 0.009 (61.50 dB)
+     - 0.032 (61.45 dB)
+     - 0.028 (61.52 dB)
    * - DAC mismatch (kit coefficients, one draw)
-     - 0.179
-     - 0.179
-     - 0.179
-   * - Settling residue
-     - 0.045
-     - 0.008
-     - 0.064
-   * - Sampling skew, 28.7 ps at 0.9985 MHz
-     - 0.144
-     - 0.144
-     - 0.144
+     - 0.079 (61.44 dB)
+     - 0.112 (61.35 dB)
+     - 0.075 (61.48 dB)
+   * - Settling residue, each kind where it falls
+     - 0.161 (61.26 dB)
+     - 0.488 (59.65 dB)
+     - 0.169 (61.26 dB)
+   * - Sampling skew, 17.0 ps
+     - 0.050 (61.48 dB)
+     - 0.047 (61.44 dB)
+     - 0.033 (61.52 dB)
    * - Sum of powers
-     - 0.781
-     - 0.760
-     - 0.812
-   * - SNDR from the sum
-     - 60.22 dB
-     - 60.45 dB
-     - 59.88 dB
-   * - SNDR of the model record
-     - 60.70 dB
-     - 60.86 dB
-     - 60.44 dB
+     - 0.768 (60.37 dB)
+     - 0.881 (59.17 dB)
+     - 0.791 (60.11 dB)
+   * - Full model record
+     - 0.769 (60.35 dB)
+     - 0.890 (59.08 dB)
+     - 0.802 (59.99 dB)
 
-The model's record reads higher than the sum of powers, because comparator
-noise moves only the decisions that lie near their thresholds. The offset
-tone takes half the trim step as the channel difference, the distortion the
-switch's second and third harmonics from a short switch run, and the
-settling term the residue of the first DAC move at the decision instant,
-spread evenly over its range.
+The full record lies within 0.11 dB of the sum of powers at every corner, so
+the terms add as independent errors. Settling is the largest term after
+quantisation at ss_cold, where the tree's move from tap 16 to 24 (0.202 LSB)
+is charged at every fine decision. The skew is the routed 17.0 ps between
+the two sampling edges with channel B late, an image tone of
+A pi f delta / sqrt(2), about 0.043 mV at 0.9985 MHz and -0.5 dBFS. The
+small terms of a single coherent record scatter by a few hundredths of a mV
+against that arithmetic (0.033 to 0.050 mV for the skew), and the
+distortion term reads about three times its harmonics' own rms, because the
+third harmonic falls in phase with the quantiser's own third harmonic of
+this record. The switch's harmonics come from its tighter SFDR record, and a
+harmonic below the bench's floor is fed to the model at the floor.
 
-The sampling skew is the routed skew of the falling edges of track_a and
-track_b from logic_flow (28.7 ps at the worst corner). At 0.9985 MHz and
--0.5 dBFS it adds an error of about 0.15 mV rms, which the model includes.
+A coherent full-scale sine of 64 samples (5 cycles, 781.25 kHz) converted on
+the whole converter at tt (``make sine``, on the tree of commit d38d3d5) is
+compared below with the model's codes of the same held inputs, every random
+term off, with the parameters of the model run at tt on the same tree. The
+held input is read from each channel's top plates 4 ns after its track
+buffer falls. The pins lead the top plates by about a nanosecond of
+tracking, 4.2 mV rms at this input, which moved 54 of the 64 codes by up to
+3 LSB when the pins were read instead.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Figure
+     - Transistors
+     - Model, noise off
+   * - SNDR of the 64-sample record
+     - 62.62 dB
+     - 61.47 dB
+   * - Codes that differ
+     - 8 of 64
+     -
+   * - Largest difference
+     - 1 LSB
+     -
 
 The model's output spectrum at tt is shown below, from the parameters of the
-model run at tt of commit e7d0bf2 (``make plots``).
+model run at tt on the tree of commit d38d3d5 (``make plots``, SNDR 60.35 dB
+and SFDR 70.98 dB).
 
 .. image:: model_spectrum.png
    :alt: Model output spectrum at tt
 
 The DNL and INL below come from a code density test of channel A through the
 same model, with the capacitor and string mismatch of one draw of the kit's
-coefficients. The worst DNL is +0.13 LSB at code 255 and the worst INL
-+0.17 LSB at code 777, set by the capacitor bits' weights.
+coefficients, one string draw shared by both channels. The worst DNL is
++0.11 LSB at code 255 and the worst INL -0.10 LSB at code 248, set by the
+capacitor bits' weights.
 
 .. image:: model_linearity.png
    :alt: Model DNL and INL at tt
@@ -315,6 +356,34 @@ zero, then channel B the code nearest channel A. Where channel B runs out of
 range, channel A moves toward it and channel B is searched again. The
 difference left is at most half of channel B's step.
 
+The pair covers a channel difference of twice one comparator's trim range.
+Each mismatch sample of comparator_offset is read against its own trim range
+at each corner, and the cover in sigma of the pair is sqrt(2) over the sigma
+of offset / range, as the table below gives (30 seeds at each corner,
+extracted, CI run of commit d38d3d5). Three sigma is the row and 3.6 sigma
+the goal.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Offset sigma (mV)
+     - 3.855
+     - 3.821
+     - 3.904
+   * - Sigma of offset / range
+     - 0.362
+     - 0.453
+     - 0.299
+   * - Cover, sigma of the pair
+     - 3.90
+     - 3.12
+     - 4.74
+
 The trim step scales with the comparator's input overdrive, so it is 0.61 mV
 at ss_cold, 0.76 mV at tt and 0.94 mV at ff_hot (comparator_trim, extracted),
 and a pair trimmed at one temperature drifts apart at another. The trim must
@@ -323,19 +392,21 @@ reads the ten pairs trimmed at tt by channel_offset at the other corners'
 mean steps through the model (``make plots``).
 
 The differences are channel B's threshold less channel A's, from the ten
-seeds of channel_offset at tt (commit 0d5e243), read at each corner's mean
-step (range / 15 from comparator_trim, extracted) with the untrimmed offsets
-taken as equal at every corner. The SNDR is the model's at tt with that
-difference in place of half the trim step.
+seeds of channel_offset at tt (``signoff sim`` on the tree of commit d38d3d5),
+read at each corner's mean step (range / 15 from comparator_trim, extracted)
+with the untrimmed offsets taken as equal at every corner. The SNDR is the
+model's at tt (the model run at tt on the same tree) with that difference in
+place of half the trim step, the lower of its two signs.
 
 .. list-table::
    :header-rows: 1
-   :widths: 10 10 10 14 14 14 14 14
+   :widths: 8 8 8 11 11 11 11 11 11
 
    * - Seed
      - Code A
      - Code B
      - tt (mV)
+     - tt SNDR (dB)
      - ss_cold (mV)
      - ss_cold SNDR (dB)
      - ff_hot (mV)
@@ -344,86 +415,97 @@ difference in place of half the trim step.
      - +0
      - +6
      - +0.129
-     - -0.751
-     - 59.46
+     - 60.63
+     - -0.759
+     - 59.52
      - +1.113
-     - 59.17
+     - 58.56
    * - 2
      - +1
      - +5
-     - -0.135
+     - -0.129
+     - 60.63
      - -0.721
-     - 59.55
-     - +0.521
-     - 60.45
+     - 59.58
+     - +0.527
+     - 60.01
    * - 3
      - +0
      - +6
-     - +0.307
-     - -0.573
-     - 59.91
-     - +1.291
-     - 58.68
+     - +0.309
+     - 60.40
+     - -0.579
+     - 59.92
+     - +1.293
+     - 57.96
    * - 4
      - +1
      - +2
-     - +0.070
-     - -0.076
-     - 60.78
-     - +0.234
-     - 60.80
+     - +0.074
+     - 60.66
+     - -0.074
+     - 60.66
+     - +0.238
+     - 60.54
    * - 5
      - +0
      - -2
-     - -0.150
-     - +0.143
-     - 60.83
-     - -0.478
-     - 60.15
+     - -0.152
+     - 60.62
+     - +0.144
+     - 60.62
+     - -0.480
+     - 60.12
    * - 6
      - -4
      - -4
-     - +0.162
-     - +0.162
-     - 60.82
-     - +0.162
-     - 60.82
+     - +0.160
+     - 60.61
+     - +0.160
+     - 60.61
+     - +0.160
+     - 60.61
    * - 7
      - -1
      - +5
-     - -0.111
-     - -0.991
-     - 58.77
-     - +0.873
-     - 59.77
+     - -0.113
+     - 60.62
+     - -1.001
+     - 58.88
+     - +0.871
+     - 59.19
    * - 8
      - +3
      - +3
      - -0.059
+     - 60.69
      - -0.059
-     - 60.78
+     - 60.69
      - -0.059
-     - 60.78
+     - 60.69
    * - 9
      - +2
      - +6
      - -0.090
-     - -0.677
-     - 59.64
+     - 60.64
+     - -0.682
+     - 59.65
      - +0.566
-     - 60.39
+     - 59.94
    * - 10
      - +3
      - +4
      - +0.340
-     - +0.193
-     - 60.81
+     - 60.37
+     - +0.192
+     - 60.59
      - +0.504
-     - 60.49
+     - 60.05
 
-A pair trimmed at tt keeps up to 1.29 mV at ff_hot and 0.99 mV at ss_cold,
-against 0.34 mV at tt, and its SNDR falls to 58.7 dB. The trim must
-therefore be found again once the temperature has settled.
+A pair trimmed at tt keeps up to 1.29 mV at ff_hot and 1.00 mV at ss_cold,
+against 0.34 mV at tt, and its SNDR falls to 57.96 dB (58.46 dB with the
+other sign). The trim must therefore be found again once the temperature has
+settled.
 
 .. image:: trim_offsets.png
    :alt: Threshold against trim code at three corners
@@ -465,7 +547,7 @@ the channels every six cycles after that.
 Power is drawn from vdd and vref. The figure below comes from adc_power, the
 whole converter on transistors at tt with the routed logic (its clock tree,
 buffers and wire loads from the flow) over whole frames at 10 MS/s, in the
-CI run of commit b78e01a.
+CI run of commit FINALCI.
 
 .. list-table::
    :header-rows: 1
@@ -475,20 +557,21 @@ CI run of commit b78e01a.
      - Power
      - Bench, corner
    * - vdd
-     - 0.606 mW
+     - 0.586 mW
      - adc_power, tt
    * - vref
      - 0.180 mW
      - adc_power, tt
    * - Total
-     - 0.785 mW (limit 0.8 mW)
+     - 0.765 mW (limit 0.8 mW)
      - adc_power, tt
 
-The routed logic draws about 0.17 mW more than the synthesised netlist
-(0.600 mW in all on that netlist), from its clock tree, hold buffers and
-1.27 pF of routed wire. The tap trees' wider NMOS, which the fine searches
-need at ss_cold, add 12.4 uW to their select lines, which leaves 1.8 % of
-the limit.
+The routed logic draws about 0.17 mW more than a synthesised netlist
+without clock tree (0.600 mW in all on that netlist), from its clock tree,
+hold buffers and routed wire. The tap trees' wider NMOS, which the fine
+searches need at ss_cold, add 12.4 uW to their select lines. The clock tree
+is built without the flow's dummy loads, which had cost 47 uW after the
+fanout repair (design note 8.9), and 4.4 % of the limit is left.
 
 The comparator layout is shown below.
 

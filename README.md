@@ -79,7 +79,7 @@ The ports of the top cell are listed below.
 ## 3 Results
 
 The results are listed in the table below. Unless the Run column says
-otherwise, each figure comes from the CI run of commit b78e01a on a clean
+otherwise, each figure comes from the CI run of commit d38d3d5 on a clean
 clone with an empty HOME, and names the bench, the corner and the netlist
 that gave it. The comparator is the extracted layout in every bench that
 holds it, and every other block is schematic transistors with wire-load
@@ -93,7 +93,7 @@ project's 3.6 sigma trim cover goal.
 |---|---|---|---|
 | convert_typical | at most 4 LSB | 3 LSB, both channels | adc_dc, tt, schematic with the extracted comparator and co-simulated logic |
 | dc_codes | at most 4 LSB | 3 LSB at tt and ff_hot, 2 LSB at ss_cold | adc_dc, each corner, as above |
-| power | at most 0.8 mW | 0.785 mW (vdd 0.606, vref 0.180) | adc_power, tt, schematic with the extracted comparator and the routed logic with its wire loads |
+| power | at most 0.8 mW | 0.765 mW (vdd 0.586, vref 0.180) | adc_power, tt, schematic with the extracted comparator and the routed logic with its wire loads |
 | comparator_noise | at most 0.6 mV | 0.295 mV, .noise estimate | comparator_noise, ff_hot at 125 C, extracted |
 | comparator_noise_stretch | at most 0.4 mV | 0.295 mV, .noise estimate | comparator_noise, ff_hot at 125 C, extracted |
 | comparator_resolve | at most 3 ns | 2.43 ns | comparator_speed, ss_cold at 125 C, extracted |
@@ -105,25 +105,30 @@ project's 3.6 sigma trim cover goal.
 | trim_cover_sigma_goal (project, stretch) | at most 0.3896 | 0.453 at ss_cold, not met | as above |
 | channel_offset | at most 1 mV | 0.059 to 0.340 mV | channel_offset, tt, ten seeds, schematic with the extracted comparator |
 | channel_offset_untrimmed | printed | 0.098 to 4.49 mV, within 0.05 mV | channel_offset, tt, ten seeds, as above |
-| switch_sfdr | at least 68 dB | 87.7 dB (97.6 at tt, 96.4 at ff_hot) | switch_sfdr, ss_cold, schematic with the extracted comparator |
-| switch_stress (project) | at most 1.95 V | 1.920 V (1.836 at tt, 1.771 at ss_cold) | switch_sfdr with full-scale steps inside and outside a tracking window, ff_hot, as above |
-| dac_settling (project) | at most 0.25 LSB | 0.204 LSB (0.044 at tt, 0.046 at ff_hot) | dac_settling, ss_cold, schematic with the extracted comparator |
+| switch_sfdr | at least 68 dB | 94.63 dB, floor 112.03 dB (110.47 at tt, floor 122.54; 104.73 at ff_hot, floor 114.96) | switch_sfdr, ss_cold, schematic with the extracted comparator |
+| switch_stress (project) | at most 1.95 V | 1.919 V (1.835 at tt, 1.771 at ss_cold) | switch_sfdr with full-scale steps inside and outside a tracking window, ff_hot, as above |
+| dac_settling (project) | at most 0.25 LSB | 0.204 LSB (0.038 at tt, 0.046 at ff_hot) | dac_settling, ss_cold, schematic with the extracted comparator |
 | fine_settling (project) | at most 0.25 LSB | 0.202 LSB | fine_search, ss_cold, as above |
-| tap_settling (project) | at most 0.25 LSB | 0.228 LSB (0.057 at tt, 0.064 at ff_hot) | tap_sweep, ss_cold, as above |
+| tap_settling (project) | at most 0.25 LSB | 0.228 LSB (0.056 at tt, 0.065 at ff_hot) | tap_sweep, ss_cold, as above |
 | dac_dnl (project) | at most 0.5 LSB | 0.163 LSB at ff_hot (0.133 at tt, 0.117 at ss_cold) | dac_weights, every corner, schematic |
-| model_sndr | at least 57 dB | 60.47 dB at ff_hot (60.72 at tt, 60.88 at ss_cold) | model, every corner, from this corner's block runs |
+| model_sndr | at least 57 dB | 59.08 dB at ss_cold (60.35 at tt, 59.99 at ff_hot) | model, every corner, from this corner's block runs |
 | model_sndr_stretch | at least 58.5 dB | as above | as above |
 | model_agreement | at most 1 LSB | 1 LSB at tt and ss_cold, 0 at ff_hot | model against its own converter run at four levels, every corner |
 | logic_bench | 0 failures | 0 | logic_bench, Icarus on the RTL and on the routed netlist |
 | logic_reset | 0 unknown outputs | 0 | logic_bench, decisions unknown until their first evaluation |
-| logic_routing | 0 violations | 0 | logic_flow, stock OpenROAD flow |
-| logic_slack_slow | at least 0 ns | 0.319 ns | logic_flow, ss_n40C_1v60 with 5 % derate |
-| logic_slack_fast | at least 0 ns | 0.123 ns | logic_flow, ff_n40C_1v95 with 5 % derate |
+| logic_routing | 0 violations | 0 | logic_flow, stock OpenROAD flow, DRC, routing, antenna, slew, capacitance and fanout (limit 16) |
+| logic_slack_slow | at least 0 ns | 0.313 ns (0.520 at ss_100C_1v60) | logic_flow, ss_n40C_1v60 and ss_100C_1v60 with 5 % derate |
+| logic_slack_fast | at least 0 ns | 0.149 ns (0.166 at ff_100C_1v95) | logic_flow, ff_n40C_1v95 and ff_100C_1v95 with 5 % derate |
 
 The cover in sigma of the pair is sqrt(2) divided by the trim_cover_sigma
-figure, and three sigma is the rule. The model also prints the SNDR near
-4.9 MHz (59.35 to 60.09 dB) and the tone at half the sample rate, taking half
-the trim step of the corner as the channel difference (0.046 to 0.076 LSB).
+figure, and three sigma is the rule. The model runs half the trim step of
+the corner as the channel difference with both signs and keeps the lower
+SNDR, which the minus sign gives at every corner, and it also prints the
+SNDR near 4.9 MHz (58.87 to 59.94 dB) and the tone at half the sample rate
+(0.074 to 0.112 LSB). adc_dc's post script fits a line to the sixteen codes
+of each corner: a gain error of +0.610 % at tt, +0.538 % at ss_cold and
++0.684 % at ff_hot, and an offset error of +0.07, -0.05 and -0.06 LSB, the
+same in both channels.
 logic_flow holds every DAC and tree control within 2.5 ns of the falling
 clock edge at ss_n40C_1v60 with derate. Every control leaves a falling-edge
 register on a leaf of the clock tree, which reaches it from clk through two
@@ -153,7 +158,10 @@ its SFDR from a 16-sample record of 3 cycles, run once at the deck's
 tolerances and once at tighter ones. The largest bin of their difference is
 the bench's floor, printed as floor_db, and an SFDR above it would be
 printed as the floor. Its earlier figures (87.7 to 97.6 dB with bypass on)
-were the bench's own error (design note 1.12).
+were the bench's own error (design note 1.12). The circuit and the stress
+runs are shared include files (benches/switch_front.spice and
+benches/switch_stress.spice), and the crossed corners, which hold only the
+stress row, run them without the SFDR records as switch_stress.
 
 The first data_valid of adc_dc comes at 367.6 ns (tt), 369.6 ns (ss_cold) and
 368.0 ns (ff_hot), with the first word of channel B's first complete frame
@@ -176,47 +184,52 @@ the CI run.
 
 | Corner | Bench and figure | Result |
 |---|---|---|
-| ss, 1.71 V, 125 C | dac_settling | 0.477 LSB before the array's pull-downs were widened, 0.190 LSB on the tree of commit 090ca4d (signoff/crossed.toml, CI run of commit b78e01a) |
-| ss, 1.71 V, 125 C | tap_sweep | 0.193 LSB, and 0.247 LSB on the tree of commit 626085a (signoff/crossed.toml, the same in the CI run of commit b78e01a) |
+| ss, 1.71 V, 125 C | dac_settling | 0.477 LSB before the array's pull-downs were widened, 0.190 LSB on the tree of commit 090ca4d (signoff/crossed.toml, CI run of commit FINALCI) |
+| ss, 1.71 V, 125 C | tap_sweep | 0.193 LSB, and 0.247 LSB on the tree of commit 626085a (signoff/crossed.toml, the same in the CI run of commit FINALCI) |
 | ff, 1.71 V, -40 C | dac_settling, tap_sweep | 0.178 LSB, 0.045 LSB, and tap_sweep 0.032 LSB on the tree of commit 626085a |
 | ff, 1.89 V, 125 C, high R and C | dac_settling, tap_sweep | 0.028 LSB, 0.075 LSB, and tap_sweep 0.070 LSB on the tree of commit 626085a |
 | ss, 1.71 V, -40 C, low R and C | dac_settling, tap_sweep | 0.207 LSB, 0.079 LSB, and tap_sweep 0.116 LSB on the tree of commit 626085a |
 | all four | fine_search | at most 0.160 LSB (ss, 1.71 V, 125 C) on the tree of commit 626085a |
 | all four | comparator_trim, comparator_speed | step at most 0.83 mV, range at least 7.45 mV, decision at most 2.09 ns |
 | ss, 1.71 V, 125 C; ss, 1.71 V, -40 C, low R and C; ff, 1.89 V, 125 C, high R and C | switch_sfdr | stress 1.741, 1.758 and 1.921 V, SFDR 84.2, 84.3 and 93.8 dB |
-| ff, 1.71 V, -40 C | switch_sfdr | 2.171 V from a false operating point of the bench (vdd at 1.59 V), which now sets its supplies and fails on a false one; 1.746 V with the steps inside a tracking window (signoff/crossed.toml, CI run of commit b78e01a) |
-| ff, 1.89 V, -40 C | switch_sfdr | 1.924 V with the steps inside a tracking window, the largest stress of any corner, at the switch's first turn-on (signoff/crossed.toml, CI run of commit b78e01a) |
+| ff, 1.71 V, -40 C | switch_sfdr, switch_stress | 2.171 V from a false operating point of the bench (vdd at 1.59 V), which now sets its supplies and fails on a false one; 1.746 V with the steps inside a tracking window (switch_stress in signoff/crossed.toml, CI run of commit FINALCI) |
+| ff, 1.89 V, -40 C | switch_sfdr, switch_stress | 1.924 V with the steps inside a tracking window, the largest stress of any corner, at the switch's first turn-on (switch_stress in signoff/crossed.toml, CI run of commit FINALCI) |
 
-The CPU time of each bench in the CI run of commit b78e01a is listed below,
+The CPU time of each bench in the CI run of commit d38d3d5 is listed below,
 read from the kernel's user and system time of every process under each
-run's folder, sampled every 2 s. The whole run took 99.9 CPU minutes (user
-plus system, `/usr/bin/time -v`) and 16.8 minutes of wall time on eight
-cores, of which the samples cover 96.5 minutes, with nothing else running.
-The CI run of commit 626085a, 40 minutes earlier, took 158.7 CPU minutes and
-28.1 minutes of wall time (last column), with comparator_offset at two
-corners, no crossed tap_sweep row and the same figures for every row they
-share. The machine's speed thus moved the same work by about 1.6 times, and
-both runs are inside the budget of 200 CPU minutes and 35 minutes.
+run's folder, sampled every 2 s. The whole run took 129.0 CPU minutes (7650 s
+user and 91 s system, `/usr/bin/time -v`) and 22.3 minutes of wall time on
+eight cores, of which the samples cover 124.6 minutes. One other simulation
+(`make sine`) ran beside it for its first 17 minutes. The last column is the
+CI run of commit b78e01a (99.9 CPU minutes on a quiet machine). The model
+grew by its runs of the three settling decks (5.3 to 6.3 CPU minutes a
+corner, printed as settling_cpu_min) and of the switch's two SFDR records,
+switch_sfdr by its tighter record, and the fault channel_b_five_behind by a
+run of the stock flow. The run of commit 626085a took 158.7 CPU minutes for
+the work of b78e01a on a slower machine, so a run like this one would take
+about 206 CPU minutes there. That is over the budget of 200, and the
+crossed corners' SFDR records (9.2 minutes for two stress rows) are the
+first cut to make.
 
-| Bench | Runs in CI | CPU minutes, b78e01a | CPU minutes, 626085a |
+| Bench | Runs in CI | CPU minutes, d38d3d5 | CPU minutes, b78e01a |
 |---|---|---|---|
-| model | 3 | 14.2 | 23.1 |
-| channel_offset | 10 samples | 14.2, 47 to 54 decisions a sample | 22.8 |
-| adc_dc | 3 | 12.5 | 22.0 |
-| adc_power | 1 | 9.3 | 14.2 |
-| comparator_offset | 30 samples at each corner (at tt and ss_cold for 626085a) | 7.8 | 9.6 |
-| fine_search | 1 (ss_cold) | 4.3 | 8.3 |
-| tap_sweep | 3, and 1 in `signoff/crossed.toml` (none for 626085a) | 4.1 and 2.0 | 8.8 |
-| dac_settling | 3, and 1 in `signoff/crossed.toml` | 4.1 and 1.7 | 8.2 and 2.6 |
-| fault swapped_tree_selects | 3 runs of tap_sweep | 3.8 | 7.2 |
-| switch_sfdr | 3, and 2 in `signoff/crossed.toml` | 4.3 and 2.8 | 5.2 and 4.7 |
-| comparator_trim | 3, and 3 in `signoff/comparator.toml` | 2.4 and 2.5 | 3.3 and 4.2 |
-| comparator_speed | 3, both temperatures | 1.9 | 3.6 |
-| stock flow (openroad processes) | 1, in `make test` | 1.8 | 2.7 |
-| dac_weights | 3 | 0.9 | 1.8 |
-| fault missing_array_unit | 3 runs of dac_weights | 0.9 | 1.6 |
-| comparator_noise | 3, both temperatures | 0.2 | 0.3 |
-| logic_bench, logic_flow, fault channel_b_five_behind, the comparator's DRC, LVS and extraction, the tests and the builds | 1 each | about 3.4 together | about 4.5 together |
+| model | 3 | 35.1 | 14.2 |
+| channel_offset | 10 samples | 13.5 | 14.2 |
+| switch_sfdr | 3, and 2 in `signoff/crossed.toml` | 12.1 and 9.2 | 4.3 and 2.8 |
+| adc_dc | 3 | 9.6 | 12.5 |
+| adc_power | 1 | 8.1 | 9.3 |
+| comparator_offset | 30 samples at each corner | 7.7 | 7.8 |
+| tap_sweep | 3, and 1 in `signoff/crossed.toml` | 4.1 and 1.6 | 4.1 and 2.0 |
+| dac_settling | 3, and 1 in `signoff/crossed.toml` | 3.8 and 1.4 | 4.1 and 1.7 |
+| fine_search | 1 (ss_cold) | 3.4 | 4.3 |
+| fault swapped_tree_selects | 3 runs of tap_sweep | 3.0 | 3.8 |
+| stock flow (openroad processes) | 1 in `make test`, 1 for the fault channel_b_five_behind (none for b78e01a) | 3.1 | 1.8 |
+| comparator_trim | 3, and 3 in `signoff/comparator.toml` | 2.2 and 2.2 | 2.4 and 2.5 |
+| comparator_speed | 3, both temperatures | 1.8 | 1.9 |
+| dac_weights | 3 | 1.0 | 0.9 |
+| fault missing_array_unit | 3 runs of dac_weights | 0.8 | 0.9 |
+| comparator_noise | 3, both temperatures | 0.1 | 0.2 |
+| logic_bench, logic_flow, the comparator's DRC, LVS and extraction, the tests and the builds | 1 each | about 4.4 together | about 3.4 together |
 
 ## 4 Use
 
@@ -247,16 +260,17 @@ configurations run beside the converter's, each to its own log, which
 Four planted faults run in CI, each a patch applied to a copy whose first
 lines say that it is a deliberate test bug. swapped_tree_selects exchanges the
 select inputs of levels 3 and 4 of tap_tree and fails tap_settling (a 16.4 LSB
-step error at every corner in the CI run of commit b78e01a, and 0.322 LSB in
+step error at every corner in the CI run of commit FINALCI, and 0.322 LSB in
 fine_search at ss_cold, run once outside CI on commit 090ca4d). Run once in adc_dc at tt outside CI (commit 215ab2c), it
 gave a 9 LSB error. missing_array_unit leaves one of the eight units of
 capacitor bit 3 out of the array and fails dac_dnl (33.2 LSB at every corner
-in the CI run of commit b78e01a). The model takes its DAC weights from the same
+in the CI run of commit FINALCI). The model takes its DAC weights from the same
 deck, so the fault moves the model's SNDR too, from 60.73 to 28.75 dB at tt
 (the model computed with that run's weights in place of those of an
 unpatched model run).
-channel_b_five_behind runs channel B five cycles behind channel A and fails
-logic_bench. trim_unit_open removes the via that joins one bit-3 trim unit to
+channel_b_five_behind runs channel B five cycles behind channel A, reruns the
+stock flow on the patched RTL, and fails logic_bench on the routed netlist
+(14172 failed checks in the CI run of commit FINALCI). trim_unit_open removes the via that joins one bit-3 trim unit to
 drain_p in the layout, and fails LVS.
 
 Five records run outside CI as make targets. `make channel-offset-cold` runs
