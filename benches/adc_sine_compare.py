@@ -14,10 +14,10 @@ input at the track buffer's edge is printed beside it.
 import argparse
 import json
 import re
-import sys
 
 import numpy as np
 
+from lofsartwin.bench import fail
 from lofsartwin.model import Dac, ModelError, Parameters, convert, sampling_distortion
 from lofsartwin.spectrum import RecordError, analyse
 
@@ -26,11 +26,6 @@ CYCLES = 5
 FREQUENCY = 781.25e3
 SAMPLE_LINE = re.compile(r"^sample (\d+): channel ([ab]) time_ns = (\S+) vd_v = (\S+) held_v = (\S+) "
                          r"code = (\S+)$")
-
-
-def fail(message):
-    print(f"error: {message}", file=sys.stderr)
-    sys.exit(1)
 
 
 def read_record(path):

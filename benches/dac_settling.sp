@@ -199,6 +199,15 @@ foreach event 1 3 5 7 9 11
   end
 end
 
+* every event read signed, positive where the comparator sees the held
+* difference too high, for the model's settling term
+foreach event 1 3 5 7 9 11
+  let decide = first + 120*$event + 60
+  let signed_a = (held_a[decide] - held_a[decide + 120])/lsb
+  let signed_b = (held_b[decide] - held_b[decide + 120])/lsb
+  echo "event $event: residue_a = $&signed_a residue_b = $&signed_b"
+end
+
 * select edge through the interface cell after falling edge 5, at half swing
 let vmid  = 0.5*vecmax(select)
 let index = first + 120*5

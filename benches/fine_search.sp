@@ -254,6 +254,13 @@ while k < length(pause)
   if g lt 7
     let edge_b = 0
   end
+  let signed_a = (held_a[decide] - held_a[final])/lsb
+  let signed_b = (held_b[decide] - held_b[final])/lsb
+  let word_a   = code_a[decide]
+  let word_b   = code_b[decide]
+  let level_a  = held_a[final]/lsb
+  let level_b  = held_b[final]/lsb
+  echo "read $&g: edge_a = $&edge_a edge_b = $&edge_b code_a = $&word_a code_b = $&word_b residue_a = $&signed_a residue_b = $&signed_b held_a = $&level_a held_b = $&level_b"
   let number = 0
   foreach channel a b
     let edge    = edge_{$channel}

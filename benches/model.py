@@ -241,120 +241,10 @@ class FrontEnd:
 # ------------------------------------------------------------------------------
 # Settling residues from the settling benches
 # ------------------------------------------------------------------------------
-# Each deck keeps its circuit and stimulus and gets a control section that
-# prints every read signed, so each event is kept apart. A residue is the held
-# difference at the rising edge after a move less the same a cycle later, in
-# LSB, positive where the comparator sees the difference too high.
+# The decks run as they are and print every read signed, in LSB, positive
+# where the comparator sees the held difference too high, so each event is
+# kept apart.
 
-READ_CHECK = """\
-if length(time) < 2
-  echo "{name}: the transient gave no points"
-  quit 1
-end
-let reached = time[length(time) - 1]
-if reached < stop*0.999999
-  echo "{name}: the transient stopped early"
-  quit 1
-end
-let held_a = v(xchannel_a.top_p) - v(xchannel_a.top_n)
-let held_b = v(xchannel_b.top_p) - v(xchannel_b.top_n)
-"""
-
-# channel B moves at events 1 to 11 and channel A holds, as the deck lays out
-DAC_SETTLING_CONTROL = """\
-.control
-let period = 100e-9/6
-let grid   = period/120
-let first  = 288
-let stop   = (first + 120*12 + 72)*grid
-tran $&grid $&stop 0 0.1n
-{check}linearize held_a held_b
-let lsb = 2.4/1024
-foreach event 1 3 5 7 9 11
-  let decide = first + 120*$event + 60
-  let residue_a = (held_a[decide] - held_a[decide + 120])/lsb
-  let residue_b = (held_b[decide] - held_b[decide + 120])/lsb
-  echo "event $event: residue_a = $&residue_a residue_b = $&residue_b"
-end
-quit 0
-.endc
-.end
-""".format(check=READ_CHECK.format(name="dac_settling"))
-
-# both trees one tap a step, channel A through the jump from 31 to 0 at step 16
-TAP_SWEEP_CONTROL = """\
-.control
-let period = 100e-9/6
-let grid   = period/120
-let first  = 288
-let stop   = (first + 120*17 + 40)*grid
-tran $&grid $&stop 0 0.1n
-{check}linearize held_a held_b
-let tco = @vtco[dc]
-let before_move = floor(tco/grid) - 2
-let lsb = 2.4/1024
-let step = 1
-while step <= 16
-  let decide = first + 120*step + 60
-  let final  = first + 120*(step + 1) + before_move
-  let code_a = (16 + step) % 32
-  let residue_a = (held_a[decide] - held_a[final])/lsb
-  let residue_b = (held_b[decide] - held_b[final])/lsb
-  echo "step $&step: code_a = $&code_a code_b = $&step residue_a = $&residue_a residue_b = $&residue_b"
-  let step = step + 1
-end
-quit 0
-.endc
-.end
-""".format(check=READ_CHECK.format(name="tap_sweep"))
-
-# The deck's pauses are read up to falling edge 27, with the rising edge of
-# each channel's frame that they follow (0 where channel B has no frame yet).
-# The last two pauses (channel B's 2 and 1 tap moves of its second search,
-# channel A's bits 7 and 6 of its third frame) are cut, since they held no
-# worst read of any kind at tt, ss_cold or ff_hot.
-FINE_SEARCH_CONTROL = """\
-.control
-let period = 100e-9/6
-let grid   = period/120
-let first  = 288
-let stop   = (first + 120*45 + 72)*grid
-tran $&grid $&stop 0 0.1n
-{check}let half   = 0.5*vecmax(v(code_a9))
-let code_a = 0*time
-let code_b = 0*time
-let weight = 512
-foreach bit 9 8 7 6 5 4 3 2 1 0
-  let code_a = code_a + weight*(v(code_a$bit) gt half)
-  let code_b = code_b + weight*(v(code_b$bit) gt half)
-  let weight = weight/2
-end
-linearize held_a held_b code_a code_b
-compose pause values 2 7 8 9 10 11 13 14 15 16 17 19 20 21 22 23 25 26 27
-let lsb = 2.4/1024
-let k = 0
-while k < length(pause)
-  let g      = pause[k]
-  let decide = first + 120*(g - 1 + k) + 60
-  let final  = decide + 120
-  let edge_a = g % 12
-  let edge_b = (g + 6) % 12
-  if g lt 7
-    let edge_b = 0
-  end
-  let residue_a = (held_a[decide] - held_a[final])/lsb
-  let residue_b = (held_b[decide] - held_b[final])/lsb
-  let word_a = code_a[decide]
-  let word_b = code_b[decide]
-  let settled_a = held_a[final]/lsb
-  let settled_b = held_b[final]/lsb
-  echo "read $&g: edge_a = $&edge_a edge_b = $&edge_b code_a = $&word_a code_b = $&word_b residue_a = $&residue_a residue_b = $&residue_b held_a = $&settled_a held_b = $&settled_b"
-  let k = k + 1
-end
-quit 0
-.endc
-.end
-""".format(check=READ_CHECK.format(name="fine_search"))
 NUMBER = r"([-+0-9.eE]+)"
 
 
@@ -372,22 +262,22 @@ def settling_runs(header, netlist, root, folder):
     bench = os.path.join(root, "benches")
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
 
-    text = run_batch(deck_from_bench(os.path.join(bench, "dac_settling.sp"), header, netlist, root,
-                                     control=DAC_SETTLING_CONTROL), folder, "settling_dac")
+    text = run_batch(deck_from_bench(os.path.join(bench, "dac_settling.sp"), header, netlist, root),
+                     folder, "settling_dac")
     events = {int(event): (a, b) for event, a, b in signed_reads(
         text, rf"^event (\d+): residue_a = {NUMBER} residue_b = {NUMBER}$", 6, "dac_settling")}
 
-    text = run_batch(deck_from_bench(os.path.join(bench, "tap_sweep.sp"), header, netlist, root,
-                                     control=TAP_SWEEP_CONTROL), folder, "settling_taps")
+    text = run_batch(deck_from_bench(os.path.join(bench, "tap_sweep.sp"), header, netlist, root),
+                     folder, "settling_taps")
     steps = signed_reads(text, rf"^step {NUMBER}: code_a = {NUMBER} code_b = {NUMBER} "
                          rf"residue_a = {NUMBER} residue_b = {NUMBER}$", 16, "tap_sweep")
 
-    text = run_batch(deck_from_bench(os.path.join(bench, "fine_search.sp"), header, netlist, root,
-                                     control=FINE_SEARCH_CONTROL), folder, "settling_search")
+    text = run_batch(deck_from_bench(os.path.join(bench, "fine_search.sp"), header, netlist, root),
+                     folder, "settling_search")
     searches = signed_reads(text, rf"^read {NUMBER}: edge_a = {NUMBER} edge_b = {NUMBER} "
                             rf"code_a = {NUMBER} code_b = {NUMBER} residue_a = {NUMBER} "
                             rf"residue_b = {NUMBER} held_a = {NUMBER} held_b = {NUMBER}$",
-                            19, "fine_search")
+                            21, "fine_search")
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime) / 60
     return settling_kinds(events, steps, searches), cpu
@@ -419,7 +309,7 @@ def settling_kinds(events, steps, searches):
             elif edge == 2:
                 first_reads.append(residue)
                 settled[channel].append(held)
-    if len(fine_reads) != 18 or len(coarse_reads) != 10 or len(first_reads) != 5:
+    if len(fine_reads) != 20 or len(coarse_reads) != 12 or len(first_reads) != 5:
         raise ModelError("the fine searches' reads do not match their frames")
     shifts = [max(values) - min(values) for values in settled.values()]
 

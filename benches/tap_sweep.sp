@@ -156,6 +156,9 @@ while step <= 16
   end
   let code_a = (16 + step) % 32
   let code_b = step
+  let signed_a = (held_a[decide] - held_a[final])/lsb
+  let signed_b = (held_b[decide] - held_b[final])/lsb
+  echo "step $&step: code_a = $&code_a code_b = $&code_b residue_a = $&signed_a residue_b = $&signed_b"
   foreach channel a b
     let residue = abs(held_{$channel}[decide] - held_{$channel}[final])/lsb
     if residue > residue_worst

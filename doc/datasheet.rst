@@ -199,7 +199,8 @@ Comparator figures are the worst of -40 and 125 C at each corner.
      - 0.34 mV (0.23 mV at ss_cold)
      - channel_offset, ten seeds, schematic with the extracted comparator
        (ss_cold by ``make channel-offset-cold`` on commit 2eadd14)
-   * - Sampling switch SFDR, 0.94 MHz full scale
+   * - Sampling switch SFDR, 0.9375 MHz full scale (3 cycles in 16
+       samples, the coherent frequency nearest 1 MHz)
      - at least 68 dB
      - 94.63 dB at ss_cold (110.47 at tt, 104.73 at ff_hot)
      - switch_sfdr, schematic, against the bench's own floor of 112.03 dB
@@ -298,9 +299,8 @@ the two sampling edges with channel B late, an image tone of
 A pi f delta / sqrt(2), about 0.043 mV at 0.9985 MHz and -0.5 dBFS. The
 small terms of a single coherent record scatter by a few hundredths of a mV
 against that arithmetic (0.033 to 0.050 mV for the skew), and the
-distortion term reads about three times its harmonics' own rms, because the
-third harmonic falls in phase with the quantiser's own third harmonic of
-this record. The switch's harmonics come from its tighter SFDR record, and a
+distortion term reads about three times its harmonics' own rms, which these
+runs did not explain. The switch's harmonics come from its tighter SFDR record, and a
 harmonic below the bench's floor is fed to the model at the floor.
 
 A coherent full-scale sine of 64 samples (5 cycles, 781.25 kHz) converted on
@@ -308,9 +308,10 @@ the whole converter at tt (``make sine``, on the tree of commit d38d3d5) is
 compared below with the model's codes of the same held inputs, every random
 term off, with the parameters of the model run at tt on the same tree. The
 held input is read from each channel's top plates 4 ns after its track
-buffer falls. The pins lead the top plates by about a nanosecond of
-tracking, 4.2 mV rms at this input, which moved 54 of the 64 codes by up to
-3 LSB when the pins were read instead.
+buffer falls. The held difference lies 4.2 mV rms from the pins' at the
+track buffer's edge. A first run that fed the model the pins' difference
+gave 54 codes apart by up to 3 LSB, and shifting those inputs along the
+fitted sine by hand matched best about 1 ns earlier than the edge.
 
 .. list-table::
    :header-rows: 1

@@ -109,19 +109,23 @@ showed them.
 1.12 Switch SFDR read the bench's own error
    With bypass and the default tolerances, the held samples carried an error
    that read as a third harmonic at -98.6 dBc at tt, so switch_sfdr printed
-   97.6 dB at tt and 87.7 dB at ss_cold against 111.4 and 94.4 dB for a
-   converged run (reltol 1e-5, 1 ns step cap, whose harmonics moved by less
-   than 1.2 dB from the next looser setting and 0.13 dB to the next
-   tighter). Bypass is off, and the SFDR comes from a 16-sample record of 3
+   97.6 dB at tt and 87.7 dB at ss_cold against 111.4 and 94.4 dB for the
+   tightest run that finished (reltol 1e-5). Its harmonics moved by 1.2 to
+   1.4 dB from reltol 1e-4 and by 0.13 dB with a five times finer step cap,
+   and a run at reltol 1e-6 did not finish within 30 minutes, so the
+   tolerance itself was not carried to a step under 1 dB. Bypass is off, and the SFDR comes from a 16-sample record of 3
    cycles run at reltol 1e-4 and again at 3e-5. The largest bin of their
    difference is the floor, printed beside the SFDR, and its third harmonic
-   agrees with the converged run's within 0.6 dB at every corner.
+   agrees with the converged run's within 0.6 dB at every corner
+   (``signoff sim`` of switch_sfdr at tt, ss_cold and ff_hot on the
+   schematic, on the tree that became commit d38d3d5).
 
 1.13 Steps inside the tracking window read low
    At the old tolerances the step run under-resolved the overshoot of a
    step in mid-window and read 1.808 V against 1.835 V converged at tt, and
    1.902 V against 1.923 V at ff, 1.89 V and -40 C. The step run takes the
-   tighter tolerances and reads within 1.1 mV of the converged run.
+   tighter tolerances and reads within 1.1 mV of the converged run (the same
+   runs as 1.12).
 
 2 Capacitor array
 =================
@@ -526,7 +530,8 @@ showed them.
    A first cut kept the SFDR on the 64-sample record and checked its floor
    on a 16-sample record at two tolerances. Single samples of the long
    record carried errors up to 15.5 uV that the short record never saw, so
-   the floor read 124.4 dB against a true 119.7 dB at tt. The SFDR is now
+   the floor read 124.4 dB against a true 119.7 dB at tt (the same runs as
+   1.12). The SFDR is now
    taken from the record on which the floor is measured.
 
 6.21 Tighter switch record identical to the first

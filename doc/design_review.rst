@@ -480,8 +480,9 @@ The findings and their cover are listed in the table below.
        harmonic at -98.6 dBc at tt with bypass), and the model took its
        harmonics from the same run.
      - Serious
-     - Tolerances were tightened until the harmonics moved by less than
-       1.2 dB. The SFDR now comes from a 16-sample record run at two
+     - Tolerances were tightened as far as a run finished (reltol 1e-5, its
+       harmonics 1.2 to 1.4 dB from reltol 1e-4 and 0.13 dB from a finer
+       step cap). The SFDR now comes from a 16-sample record run at two
        tolerances, whose difference is the floor printed beside it, and the
        model is fed the floor for a harmonic below it (design note 1.12).
      - switch_sfdr at every corner with floor_db beside sfdr_db, and

@@ -11,26 +11,10 @@ gets its total capacitance from 6_final.spef as one capacitor to vss.
 import json
 import os
 import re
-import subprocess
 import sys
 
 from netlist_spice import spice_name
-
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-RESULTS = os.path.join(ROOT, "build", "flow", "results", "sky130hd", "lofsartwin_logic", "base")
-TOP = "lofsartwin_logic"
-
-
-class NetlistError(Exception):
-    pass
-
-
-def run(command, what, **options):
-    finished = subprocess.run(command, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                              text=True, **options)
-    if finished.returncode != 0:
-        raise NetlistError(f"{what} failed (exit {finished.returncode}):\n"
-                           + finished.stdout[-2000:])
+from routed_netlist import RESULTS, TOP, NetlistError, run
 
 
 # ------------------------------------------------------------------------------

@@ -207,11 +207,12 @@ records, switch_sfdr by its tighter record, and the fault
 channel_b_five_behind by a run of the stock flow. The crossed corners run the
 switch bench without its SFDR records, which took 9.2 CPU minutes in the CI
 run of commit d38d3d5 (129.0 CPU minutes in all, with one other simulation
-beside it) and 3.9 here. The run of commit 626085a took 1.6 times the CPU
-time of the same work on a slower machine, which would bring this run to
-about 200 CPU minutes there, so the next cut is the model's second switch
-run and settling runs, which repeat runs that the rows make at the same
-corners.
+beside it) and 3.9 here. On a machine of two cores the run needs about 63
+minutes of wall time. The run of commit 626085a took 1.6 times the CPU time
+of the same work on a slower machine, which would bring this run to about
+200 CPU minutes and 100 minutes on two cores, inside CI's 120 but with
+little margin. The model's settling and switch runs repeat runs that the
+rows make at the same corners, and they are the next cut.
 
 | Bench | Runs in CI | CPU minutes, 425a702 | CPU minutes, b78e01a |
 |---|---|---|---|
@@ -286,7 +287,8 @@ at tt read at the other corners (recorded in the datasheet, section 7).
 converter at tt (benches/adc_sine.sp, through the study configuration
 benches/adc_sine.toml, which lies outside signoff/ so that CI does not run
 it) and compares it code by code with the model's noise-off codes of the
-same held inputs (datasheet, section 6).
+same held inputs (datasheet, section 6). Its transistor run took 11.5 CPU
+minutes on the tree of commit d38d3d5, and the model run beside it 12.4.
 
 ## 5 Layout
 
