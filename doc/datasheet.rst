@@ -119,7 +119,7 @@ The converter is specified over the conditions below.
 5 Electrical characteristics
 ============================
 
-The characteristics below come from the CI run of commit 425a702 on a clean
+The characteristics below come from the CI run of commit 465c53b on a clean
 clone, unless the table names another run. Each figure names its bench, its
 corner and the netlist that gave it: the extracted comparator layout, the
 other blocks as schematic transistors with wire-load estimates, and the model
@@ -233,7 +233,7 @@ tie keeps the trim cover at ss_cold short of its 3.6 sigma goal.
 =============
 
 The model bench prints the budget below at each corner (CI run of commit
-425a702). Each term is turned on alone beside quantisation, in a record of the
+465c53b). Each term is turned on alone beside quantisation, in a record of the
 same mismatch draw, and its input-referred differential rms is the record's
 noise and distortion power less that of quantisation alone. The sum adds the
 terms as powers, and the last line is the model's record with every term on.
@@ -361,7 +361,7 @@ The pair covers a channel difference of twice one comparator's trim range.
 Each mismatch sample of comparator_offset is read against its own trim range
 at each corner, and the cover in sigma of the pair is sqrt(2) over the sigma
 of offset / range, as the table below gives (30 seeds at each corner,
-extracted, CI run of commit 425a702). Three sigma is the row and 3.6 sigma
+extracted, CI run of commit 465c53b). Three sigma is the row and 3.6 sigma
 the goal.
 
 .. list-table::
@@ -548,7 +548,7 @@ the channels every six cycles after that.
 Power is drawn from vdd and vref. The figure below comes from adc_power, the
 whole converter on transistors at tt with the routed logic (its clock tree,
 buffers and wire loads from the flow) over whole frames at 10 MS/s, in the
-CI run of commit 425a702.
+CI run of commit 465c53b.
 
 .. list-table::
    :header-rows: 1

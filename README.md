@@ -79,7 +79,7 @@ The ports of the top cell are listed below.
 ## 3 Results
 
 The results are listed in the table below. Unless the Run column says
-otherwise, each figure comes from the CI run of commit 425a702 on a clean
+otherwise, each figure comes from the CI run of commit 465c53b on a clean
 clone with an empty HOME, and names the bench, the corner and the netlist
 that gave it. The comparator is the extracted layout in every bench that
 holds it, and every other block is schematic transistors with wire-load
@@ -184,56 +184,55 @@ the CI run.
 
 | Corner | Bench and figure | Result |
 |---|---|---|
-| ss, 1.71 V, 125 C | dac_settling | 0.477 LSB before the array's pull-downs were widened, 0.190 LSB on the tree of commit 090ca4d (signoff/crossed.toml, CI run of commit 425a702) |
-| ss, 1.71 V, 125 C | tap_sweep | 0.193 LSB, and 0.247 LSB on the tree of commit 626085a (signoff/crossed.toml, the same in the CI run of commit 425a702) |
+| ss, 1.71 V, 125 C | dac_settling | 0.477 LSB before the array's pull-downs were widened, 0.190 LSB on the tree of commit 090ca4d (signoff/crossed.toml, CI run of commit 465c53b) |
+| ss, 1.71 V, 125 C | tap_sweep | 0.193 LSB, and 0.247 LSB on the tree of commit 626085a (signoff/crossed.toml, the same in the CI run of commit 465c53b) |
 | ff, 1.71 V, -40 C | dac_settling, tap_sweep | 0.178 LSB, 0.045 LSB, and tap_sweep 0.032 LSB on the tree of commit 626085a |
 | ff, 1.89 V, 125 C, high R and C | dac_settling, tap_sweep | 0.028 LSB, 0.075 LSB, and tap_sweep 0.070 LSB on the tree of commit 626085a |
 | ss, 1.71 V, -40 C, low R and C | dac_settling, tap_sweep | 0.207 LSB, 0.079 LSB, and tap_sweep 0.116 LSB on the tree of commit 626085a |
 | all four | fine_search | at most 0.160 LSB (ss, 1.71 V, 125 C) on the tree of commit 626085a |
 | all four | comparator_trim, comparator_speed | step at most 0.83 mV, range at least 7.45 mV, decision at most 2.09 ns |
 | ss, 1.71 V, 125 C; ss, 1.71 V, -40 C, low R and C; ff, 1.89 V, 125 C, high R and C | switch_sfdr | stress 1.741, 1.758 and 1.921 V, SFDR 84.2, 84.3 and 93.8 dB |
-| ff, 1.71 V, -40 C | switch_sfdr, switch_stress | 2.171 V from a false operating point of the bench (vdd at 1.59 V), which now sets its supplies and fails on a false one; 1.746 V with the steps inside a tracking window (switch_stress in signoff/crossed.toml, CI run of commit 425a702) |
-| ff, 1.89 V, -40 C | switch_sfdr, switch_stress | 1.924 V with the steps inside a tracking window, the largest stress of any corner, at the switch's first turn-on (switch_stress in signoff/crossed.toml, CI run of commit 425a702) |
+| ff, 1.71 V, -40 C | switch_sfdr, switch_stress | 2.171 V from a false operating point of the bench (vdd at 1.59 V), which now sets its supplies and fails on a false one; 1.746 V with the steps inside a tracking window (switch_stress in signoff/crossed.toml, CI run of commit 465c53b) |
+| ff, 1.89 V, -40 C | switch_sfdr, switch_stress | 1.924 V with the steps inside a tracking window, the largest stress of any corner, at the switch's first turn-on (switch_stress in signoff/crossed.toml, CI run of commit 465c53b) |
 
-The CPU time of each bench in the CI run of commit 425a702 is listed below,
+The CPU time of each bench in the CI run of commit 465c53b is listed below,
 read from the kernel's user and system time of every process under each
-run's folder, sampled every 2 s. The whole run took 125.0 CPU minutes (7409 s
-user and 88 s system, `/usr/bin/time -v`) and 21.2 minutes of wall time on
-eight cores with nothing else running, of which the samples cover 120.6
+run's folder, sampled every 2 s. The whole run took 123.2 CPU minutes (7302 s
+user and 90 s system, `/usr/bin/time -v`) and 20.6 minutes of wall time on
+eight cores with nothing else running, of which the samples cover 118.6
 minutes. The last column is the CI run of commit b78e01a (99.9 CPU minutes).
-The model grew by its runs of the three settling decks (5.3 to 6.3 CPU
+The model grew by its runs of the three settling decks (5.4 to 6.0 CPU
 minutes a corner, printed as settling_cpu_min) and of the switch's two SFDR
 records, switch_sfdr by its tighter record, and the fault
 channel_b_five_behind by a run of the stock flow. The crossed corners run the
 switch bench without its SFDR records, which took 9.2 CPU minutes in the CI
-run of commit d38d3d5 (129.0 CPU minutes in all, with one other simulation
-beside it) and 3.9 here. On a machine of two cores the run needs about 63
-minutes of wall time. The run of commit 626085a took 1.6 times the CPU time
-of the same work on a slower machine, which would bring this run to about
-200 CPU minutes and 100 minutes on two cores, inside CI's 120 but with
+run of commit d38d3d5 and 4.0 here. On a machine of two cores the run needs
+about 62 minutes of wall time. The run of commit 626085a took 1.6 times the
+CPU time of the same work on a slower machine, which would bring this run to
+about 197 CPU minutes and 99 minutes on two cores, inside CI's 120 but with
 little margin. The model's settling and switch runs repeat runs that the
 rows make at the same corners, and they are the next cut.
 
-| Bench | Runs in CI | CPU minutes, 425a702 | CPU minutes, b78e01a |
+| Bench | Runs in CI | CPU minutes, 465c53b | CPU minutes, b78e01a |
 |---|---|---|---|
-| model | 3 | 35.9 | 14.2 |
-| channel_offset | 10 samples | 13.1 | 14.2 |
-| switch_sfdr | 3 | 11.8 | 4.3 |
-| switch_stress | 2 in `signoff/crossed.toml` (switch_sfdr for b78e01a) | 3.9 | 2.8 |
-| adc_dc | 3 | 9.5 | 12.5 |
+| model | 3 | 34.3 | 14.2 |
+| channel_offset | 10 samples | 13.3 | 14.2 |
+| switch_sfdr | 3 | 11.7 | 4.3 |
+| switch_stress | 2 in `signoff/crossed.toml` (switch_sfdr for b78e01a) | 4.0 | 2.8 |
+| adc_dc | 3 | 9.8 | 12.5 |
 | adc_power | 1 | 8.3 | 9.3 |
 | comparator_offset | 30 samples at each corner | 7.8 | 7.8 |
-| tap_sweep | 3, and 1 in `signoff/crossed.toml` | 4.2 and 1.7 | 4.1 and 2.0 |
-| dac_settling | 3, and 1 in `signoff/crossed.toml` | 3.7 and 1.4 | 4.1 and 1.7 |
-| fault swapped_tree_selects | 3 runs of tap_sweep | 3.9 | 3.8 |
-| stock flow (openroad processes) | 1 in `make test`, 1 for the fault channel_b_five_behind (none for b78e01a) | 3.4 | 1.8 |
-| fine_search | 1 (ss_cold) | 3.3 | 4.3 |
-| comparator_trim | 3, and 3 in `signoff/comparator.toml` | 2.1 and 2.2 | 2.4 and 2.5 |
-| comparator_speed | 3, both temperatures | 1.7 | 1.9 |
+| tap_sweep | 3, and 1 in `signoff/crossed.toml` | 3.7 and 1.6 | 4.1 and 2.0 |
+| dac_settling | 3, and 1 in `signoff/crossed.toml` | 3.7 and 1.5 | 4.1 and 1.7 |
+| fault swapped_tree_selects | 3 runs of tap_sweep | 3.5 | 3.8 |
+| stock flow (openroad processes) | 1 in `make test`, 1 for the fault channel_b_five_behind (none for b78e01a) | 3.2 | 1.8 |
+| fine_search | 1 (ss_cold) | 3.0 | 4.3 |
+| comparator_trim | 3, and 3 in `signoff/comparator.toml` | 2.3 and 2.3 | 2.4 and 2.5 |
+| comparator_speed | 3, both temperatures | 1.8 | 1.9 |
 | dac_weights | 3 | 0.9 | 0.9 |
 | fault missing_array_unit | 3 runs of dac_weights | 0.9 | 0.9 |
 | comparator_noise | 3, both temperatures | 0.1 | 0.2 |
-| logic_bench, logic_flow, the comparator's DRC, LVS and extraction, the tests and the builds | 1 each | about 5.2 together, the rest of the whole | about 3.4 together |
+| logic_bench, logic_flow, the comparator's DRC, LVS and extraction, the tests and the builds | 1 each | about 5.5 together, the rest of the whole | about 3.4 together |
 
 ## 4 Use
 
@@ -264,17 +263,17 @@ configurations run beside the converter's, each to its own log, which
 Four planted faults run in CI, each a patch applied to a copy whose first
 lines say that it is a deliberate test bug. swapped_tree_selects exchanges the
 select inputs of levels 3 and 4 of tap_tree and fails tap_settling (a 16.4 LSB
-step error at every corner in the CI run of commit 425a702, and 0.322 LSB in
+step error at every corner in the CI run of commit 465c53b, and 0.322 LSB in
 fine_search at ss_cold, run once outside CI on commit 090ca4d). Run once in adc_dc at tt outside CI (commit 215ab2c), it
 gave a 9 LSB error. missing_array_unit leaves one of the eight units of
 capacitor bit 3 out of the array and fails dac_dnl (33.2 LSB at every corner
-in the CI run of commit 425a702). The model takes its DAC weights from the same
+in the CI run of commit 465c53b). The model takes its DAC weights from the same
 deck, so the fault moves the model's SNDR too, from 60.73 to 28.75 dB at tt
 (the model computed with that run's weights in place of those of an
 unpatched model run).
 channel_b_five_behind runs channel B five cycles behind channel A, reruns the
 stock flow on the patched RTL, and fails logic_bench on the routed netlist
-(14172 failed checks in the CI run of commit 425a702). trim_unit_open removes the via that joins one bit-3 trim unit to
+(14172 failed checks in the CI run of commit 465c53b). trim_unit_open removes the via that joins one bit-3 trim unit to
 drain_p in the layout, and fails LVS.
 
 Five records run outside CI as make targets. `make channel-offset-cold` runs
