@@ -4,7 +4,7 @@
 
 SHELL  := /bin/bash
 BUILD  := build
-RTL    := rtl/sar_channel.sv rtl/sequencer.sv rtl/lofsartwin_logic.sv
+RTL    := rtl/clock_gate.sv rtl/sar_channel.sv rtl/sequencer.sv rtl/lofsartwin_logic.sv
 COSIM  := $(BUILD)/cosim
 PYTHON ?= python3
 

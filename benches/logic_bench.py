@@ -19,7 +19,7 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-RTL = ["rtl/sar_channel.sv", "rtl/sequencer.sv", "rtl/lofsartwin_logic.sv"]
+RTL = ["rtl/clock_gate.sv", "rtl/sar_channel.sv", "rtl/sequencer.sv", "rtl/lofsartwin_logic.sv"]
 NETLIST = "build/flow/lofsartwin_logic_routed.v"
 TESTBENCH = "benches/logic_bench_tb.sv"
 KIT_MODELS = "sky130A/libs.ref/sky130_fd_sc_hd/verilog"

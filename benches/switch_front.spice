@@ -73,16 +73,16 @@ xcdac_n   top_n  bn4 bn3 bn2 bn1 bn0  fine_n  vref  vdd  vss  cdac
 * string and trees, side p at tap 31 and side n at tap 0
 xladder   vref vss t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16
 +         t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31  ladder
-xsp4      vss  vss vss vdd vdd  sp4  sky130_fd_sc_hd__inv_1
-xsp3      vss  vss vss vdd vdd  sp3  sky130_fd_sc_hd__inv_1
-xsp2      vss  vss vss vdd vdd  sp2  sky130_fd_sc_hd__inv_1
-xsp1      vss  vss vss vdd vdd  sp1  sky130_fd_sc_hd__inv_1
-xsp0      vss  vss vss vdd vdd  sp0  sky130_fd_sc_hd__inv_1
-xsn4      vss  vss vss vdd vdd  sn4  sky130_fd_sc_hd__buf_1
-xsn3      vss  vss vss vdd vdd  sn3  sky130_fd_sc_hd__buf_1
-xsn2      vss  vss vss vdd vdd  sn2  sky130_fd_sc_hd__buf_1
-xsn1      vss  vss vss vdd vdd  sn1  sky130_fd_sc_hd__buf_1
-xsn0      vss  vss vss vdd vdd  sn0  sky130_fd_sc_hd__buf_1
+xsp4      vss  vss vss vdd vdd  sp4  sky130_fd_sc_hd__inv_2
+xsp3      vss  vss vss vdd vdd  sp3  sky130_fd_sc_hd__inv_2
+xsp2      vss  vss vss vdd vdd  sp2  sky130_fd_sc_hd__inv_2
+xsp1      vss  vss vss vdd vdd  sp1  sky130_fd_sc_hd__inv_2
+xsp0      vss  vss vss vdd vdd  sp0  sky130_fd_sc_hd__inv_2
+xsn4      vss  vss vss vdd vdd  sn4  sky130_fd_sc_hd__buf_2
+xsn3      vss  vss vss vdd vdd  sn3  sky130_fd_sc_hd__buf_2
+xsn2      vss  vss vss vdd vdd  sn2  sky130_fd_sc_hd__buf_2
+xsn1      vss  vss vss vdd vdd  sn1  sky130_fd_sc_hd__buf_2
+xsn0      vss  vss vss vdd vdd  sn0  sky130_fd_sc_hd__buf_2
 xtree_p   vss t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31
 +         sp4 sp3 sp2 sp1 sp0  fine_p  vdd  vss  tap_tree
 xtree_n   vss t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31
@@ -112,7 +112,9 @@ xvdd_decap  vdd   vss  vdd_decap
 * on, the held samples carried an error that read as a third harmonic at
 * -98 dBc, so reltol is tightened and bypass is left off. The SFDR records
 * below measure what remains in every run.
-.option klu method=gear bypass=0 reltol=1e-4
+* The sparse solver is kept, because KLU stopped on a time step too small at
+* the switch's turn-on with the track buffer's extracted capacitance in place.
+.option method=gear bypass=0 reltol=1e-4
 
 * The operating point once settled on a false state with every inverter near
 * mid supply (vdd at 1.59 V and 0.24 A at ff, -40 C and 1.71 V, 1.75 V and

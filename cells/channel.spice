@@ -28,8 +28,9 @@ xcomparator top_p  top_n  clk_compare  decision  decision_n  trim4 trim3 trim2 t
 xload_n     decision_n  vss  vss  vdd  vdd  decision_n_unused  sky130_fd_sc_hd__inv_1  $ mirrors the logic's load on decision
 
 * interface cells from the logic
-* The _2 cells drive the array driver gates, about 0.1 pF on the MSB. The _1
-* cells drive the trees' own select inverters, about 25 fF.
+* The b cells drive the array driver gates, about 0.1 pF on the MSB. The s
+* cells drive the trees' own select inverters, about 25 fF, and are _2 as
+* well, since the jump between taps 0 and 31 at ss needs their faster edge.
 xtrack  track  vss  vss  vdd  vdd  track_buf  sky130_fd_sc_hd__buf_2  $ drives both switches
 xbn0    c5  vss  vss  vdd  vdd  bn0  sky130_fd_sc_hd__inv_2
 xbn1    c6  vss  vss  vdd  vdd  bn1  sky130_fd_sc_hd__inv_2
@@ -41,16 +42,16 @@ xbp1    c6  vss  vss  vdd  vdd  bp1  sky130_fd_sc_hd__buf_2
 xbp2    c7  vss  vss  vdd  vdd  bp2  sky130_fd_sc_hd__buf_2
 xbp3    c8  vss  vss  vdd  vdd  bp3  sky130_fd_sc_hd__buf_2
 xbp4    c9  vss  vss  vdd  vdd  bp4  sky130_fd_sc_hd__buf_2
-xsn0    c0  vss  vss  vdd  vdd  sn0  sky130_fd_sc_hd__buf_1
-xsn1    c1  vss  vss  vdd  vdd  sn1  sky130_fd_sc_hd__buf_1
-xsn2    c2  vss  vss  vdd  vdd  sn2  sky130_fd_sc_hd__buf_1
-xsn3    c3  vss  vss  vdd  vdd  sn3  sky130_fd_sc_hd__buf_1
-xsn4    c4  vss  vss  vdd  vdd  sn4  sky130_fd_sc_hd__buf_1
-xsp0    c0  vss  vss  vdd  vdd  sp0  sky130_fd_sc_hd__inv_1
-xsp1    c1  vss  vss  vdd  vdd  sp1  sky130_fd_sc_hd__inv_1
-xsp2    c2  vss  vss  vdd  vdd  sp2  sky130_fd_sc_hd__inv_1
-xsp3    c3  vss  vss  vdd  vdd  sp3  sky130_fd_sc_hd__inv_1
-xsp4    c4  vss  vss  vdd  vdd  sp4  sky130_fd_sc_hd__inv_1
+xsn0    c0  vss  vss  vdd  vdd  sn0  sky130_fd_sc_hd__buf_2
+xsn1    c1  vss  vss  vdd  vdd  sn1  sky130_fd_sc_hd__buf_2
+xsn2    c2  vss  vss  vdd  vdd  sn2  sky130_fd_sc_hd__buf_2
+xsn3    c3  vss  vss  vdd  vdd  sn3  sky130_fd_sc_hd__buf_2
+xsn4    c4  vss  vss  vdd  vdd  sn4  sky130_fd_sc_hd__buf_2
+xsp0    c0  vss  vss  vdd  vdd  sp0  sky130_fd_sc_hd__inv_2
+xsp1    c1  vss  vss  vdd  vdd  sp1  sky130_fd_sc_hd__inv_2
+xsp2    c2  vss  vss  vdd  vdd  sp2  sky130_fd_sc_hd__inv_2
+xsp3    c3  vss  vss  vdd  vdd  sp3  sky130_fd_sc_hd__inv_2
+xsp4    c4  vss  vss  vdd  vdd  sp4  sky130_fd_sc_hd__inv_2
 
 * wiring
 cwire_track  track_buf    vss  20f  $ wire estimate, dropped after layout

@@ -8,9 +8,9 @@ lofsartwin design notes
 ========================
 
 Each note gives a failure met while the first cut was built at the typical
-corner, while the corners and the drawn comparator were closed, or while the
-model, the logic's bench and its routing were built, with its cause and its
-fix. Figures name the bench, the corner and the netlist that
+corner, while the corners and the drawn comparator were closed, while the
+model, the logic's bench and its routing were built, or while the worst cases
+were closed, with its cause and its fix. Figures name the bench, the corner and the netlist that
 showed them.
 
 1 Sampling switch
@@ -127,6 +127,22 @@ showed them.
    tighter tolerances and reads within 1.1 mV of the converged run (the same
    runs as 1.12).
 
+1.14 Solver stopped at the switch's turn-on
+   Once the kit cells were simulated from their extracted layout, KLU
+   stopped with a time step too small about 1.3 ns after track rose, in the
+   step run at ff, 1.89 V and -40 C and in the tight SFDR record at ff_hot.
+   The failure followed the extracted capacitance at the input and inner
+   node of the track buffer (buf_2), and it moved or vanished with the print
+   step, while the sparse solver ran through. With KLU, itl4 = 100, rshunt,
+   maxord = 2 and a tenfold chgtol each stopped within 0.1 ns of the same
+   instant, and a tenfold abstol or reltol passed it but crawled on in steps
+   of about 1 ps near 30 ns (scratch runs of the step run's first 40 ns).
+   The switch benches now use the sparse solver, which read
+   1.924 V of stress at ff, 1.89 V and -40 C and 104.93 dB at ff_hot
+   (floor 116.43 dB, stress 1.919 V), against 1.924 V and 104.73 dB before
+   (``signoff sim`` of switch_stress and switch_sfdr, on the tree that
+   became this note's commit). switch_sfdr took 6.0 CPU minutes at ff_hot.
+
 2 Capacitor array
 =================
 
@@ -210,6 +226,17 @@ showed them.
    read at most 0.160 LSB at the four crossings. No further widening was
    tried, because note 3.5 shows each added junction slowing this jump and
    the power row keeps 1.8 % of margin.
+
+3.7 Tap jumps slowed by the extracted interface cells
+   With the kit cells simulated from their extracted layout, the buf_1 and
+   inv_1 that drive each tree's select inverters slowed the jump between
+   taps 0 and 31. tap_sweep read 0.243 LSB at ss_cold (0.228 LSB before)
+   and 0.263 LSB at ss, 1.71 V and 125 C, over the 0.25 LSB limit, and
+   fine_search read 0.212 LSB at ss_cold. The select lines now take buf_2 and
+   inv_2, as the coarse bits do, and read 0.221 and 0.233 LSB in tap_sweep,
+   0.205 LSB in fine_search and 0.213 LSB in dac_settling at ss_cold
+   (``signoff sim``, schematic with the extracted comparator and the kit
+   cells from their layout).
 
 4 Comparator
 ============
@@ -643,3 +670,36 @@ showed them.
    0.8 mW limit. The clock tree is now built without dummy loads, which gave
    0.765 mW, 17.0 ps of routed skew on the sampling edges and 0.313 and
    0.149 ns of derated slack at the slow and fast corners.
+
+8.10 Kit cells simulated without their layout
+   The kit's plain SPICE of sky130_fd_sc_hd gives its transistors no drain
+   and source areas and leaves out the wiring inside each cell, and the
+   sign-off takes that netlist for a kit cell unless told otherwise. So
+   adc_power read 0.765 mW at tt while the cells switched far less
+   capacitance than drawn. A lone dfrtn_1 clocked at 60 MHz with 53 ps
+   edges, D low and 2 fF on Q, drew 0.017 pJ a cycle from the plain netlist
+   and 0.043 pJ from its extracted layout (scratch ngspice runs at tt). With
+   every kit cell simulated from its extracted
+   layout, adc_power read 0.941 mW (vdd 0.761, vref 0.180 mW), over the
+   0.8 mW limit. Separate feeds in a scratch copy of the bench put 0.447 mW
+   of the vdd power in the routed logic, 0.204 mW in the two comparators,
+   0.056 mW in the trees' select inverters and 0.053 mW in the clock buffer,
+   clock gates, interface cells and switches together (``signoff sim`` at
+   tt on the logic of commit 465c53b). Every bench now takes the kit cells
+   from their layout, and a test fails when a kit cell in use is missing
+   from that list.
+
+8.11 Clock power of the logic
+   The routed logic clocked all 66 registers every cycle through a root and
+   eight leaf clkbuf_16, which OpenSTA put at 0.153 mW for the tree and
+   0.169 mW for the registers' clock pins at tt. The result registers load
+   only at the falling edge of cycle 11 and the output word only when a
+   channel ends its frame, so those 35 registers now run on clocks gated by
+   three dlclkp_2, the result registers as rising-edge registers behind an
+   inverted clock. The controls, data_valid, the counter and the reset
+   synchroniser keep the free-running clock. With 31 sinks left, the tree
+   is a root and four leaves of clkbuf_2. The hold repair added 19 delay
+   cells, and logic_flow gives 0.362 and 0.148 ns of derated slack at the
+   slow and fast corners and 0.541 ns of control spread at ss_n40C_1v60.
+   adc_power then reads 0.741 mW at tt (vdd 0.562, vref 0.180 mW), with the
+   selects of note 3.7 (``signoff sim`` at tt, kit cells from their layout).

@@ -21,7 +21,8 @@ converter, its model, logic and claims, and of the plan's sections on worst
 cases and the drawn channel, found R5-1 to R5-16, of which the worst cases,
 the comparator's reads, the CI time, the logic netlist and delays, the
 model's terms and the switch bench's floor are covered here (R5-1 to R5-12,
-R5-14 and R5-15). Each row gives the failing case, its
+R5-14 and R5-15). A review of the power bench found R6-1. Each row gives
+the failing case, its
 severity, the fix and the run or test that covers it. A row whose cover is not
 built yet says so, and the missing part is listed in ``signoff/pending``.
 
@@ -511,3 +512,17 @@ The findings and their cover are listed in the table below.
        and coarse moves, and the other channel's fine moves meet this
        channel's sampling edge and first coarse decisions.
      - fine_settling, and fine_search's sample_shift figures.
+   * - R6-1
+     - adc_power simulates the kit's standard cells from their plain SPICE,
+       which gives no junction areas or wiring inside a cell, so the power
+       row is read on less capacitance than is drawn. With the cells from
+       their extracted layout the converter draws 0.941 mW at tt, over the
+       0.8 mW limit.
+     - Major
+     - Every bench takes the kit cells from their extracted layout. The
+       rarely loaded result and word registers run on gated clocks, and the
+       clock tree is built of clkbuf_2 (design notes 8.10 and 8.11). The
+       tree selects take buf_2 and inv_2 to hold the tap residue (design
+       note 3.7).
+     - power, tests/test_kit_cells.py, and tests/test_routed_netlist.py for
+       the gated registers.

@@ -6,7 +6,7 @@ export DESIGN_NAME     = lofsartwin_logic
 export DESIGN_NICKNAME = lofsartwin_logic
 export PLATFORM        = sky130hd
 
-export VERILOG_FILES      = $(addprefix $(CURDIR)/rtl/,sar_channel.sv sequencer.sv lofsartwin_logic.sv)
+export VERILOG_FILES      = $(addprefix $(CURDIR)/rtl/,clock_gate.sv sar_channel.sv sequencer.sv lofsartwin_logic.sv)
 export SDC_FILE           = $(CURDIR)/flow/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
 
@@ -35,7 +35,12 @@ export TNS_END_PERCENT    = 100
 # switch every cycle and whose number and size follow the placement. They are
 # left out, so that the clock power does not move with every flow change.
 # CTS_ARGS replaces the flow's own arguments, so those are repeated here.
-export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -dont_use_dummy_load
+# The tree is built of clkbuf_2 to save power, because only about thirty
+# registers run on the free-running clock. It is one tree on clk alone, with
+# the clock gates as plain sinks that drive their registers directly.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -dont_use_dummy_load \
+                  -no_insertion_delay -clk_nets clk \
+                  -buf_list sky130_fd_sc_hd__clkbuf_2 -root_buf sky130_fd_sc_hd__clkbuf_2
 
 # The resizer sizes each port buffer on its own, which left the two track
 # outputs behind different cells. The registers drive the ports directly

@@ -18,28 +18,20 @@ module sar_channel (
 
     // A frame counts as complete only when a whole track phase preceded it
     logic primed;
+    logic result_clk;
 
-    // Everything moves on the falling edge, half a cycle after each decision
+    // Controls move on the falling edge, half a cycle after each decision
     always_ff @(negedge clk or posedge reset) begin
         if (reset) begin
-            track           <= 1'b0;
-            compare_enable  <= 1'b0;
-            code            <= TRACK_CODE;
-            result          <= 10'd0;
-            result_complete <= 1'b0;
-            primed          <= 1'b0;
+            track          <= 1'b0;
+            compare_enable <= 1'b0;
+            code           <= TRACK_CODE;
         end else begin
             case (cycle)
                 4'd11: begin
-                    // only a complete frame loads, so result never holds the
-                    // comparator's state from before its first evaluation
-                    if (compare_enable)
-                        result <= {code[9:1], decision};
-                    result_complete <= compare_enable;
-                    primed          <= 1'b1;
-                    code            <= TRACK_CODE;
-                    track           <= 1'b1;
-                    compare_enable  <= 1'b0;
+                    code           <= TRACK_CODE;
+                    track          <= 1'b1;
+                    compare_enable <= 1'b0;
                 end
                 4'd1: begin
                     track          <= 1'b0;
@@ -53,6 +45,31 @@ module sar_channel (
                 end
                 default: ;
             endcase
+        end
+    end
+
+    // The result registers run on the inverted clock, gated to the falling
+    // edge of cycle 11, the only edge at which they load. They sample
+    // compare_enable and code at the edge that clears them, and the flow's
+    // hold repair covers that.
+    clock_gate result_gate (
+        .clk       (~clk),
+        .enable    (cycle == 4'd11),
+        .gated_clk (result_clk)
+    );
+
+    always_ff @(posedge result_clk or posedge reset) begin
+        if (reset) begin
+            result          <= 10'd0;
+            result_complete <= 1'b0;
+            primed          <= 1'b0;
+        end else begin
+            // only a complete frame loads, so result never holds the
+            // comparator's state from before its first evaluation
+            if (compare_enable)
+                result <= {code[9:1], decision};
+            result_complete <= compare_enable;
+            primed          <= 1'b1;
         end
     end
 

@@ -112,6 +112,85 @@ def test_msb_and_other_controls_leave_their_registers(logic):
 
 
 # ------------------------------------------------------------------------------
+# Gated registers
+# ------------------------------------------------------------------------------
+
+GATED_NETS = ([f"channel_{side}.{name}" for side in "ab"
+               for name in [f"result[{bit}]" for bit in range(10)] + ["result_complete", "primed"]]
+              + [f"data[{bit}]" for bit in range(10)] + ["data_channel"])
+FREE_RUNNING = 31
+
+
+def net_bit(module, name):
+    if name in module["netnames"]:
+        return module["netnames"][name]["bits"][0]
+    base, index = re.fullmatch(r"(.+)\[(\d+)\]", name).groups()
+    info = module["netnames"][base]
+    return info["bits"][int(index) - info.get("offset", 0)]
+
+
+def clock_path(module, driven, functions, net):
+    """Cells from net back to clk or to a clock gate, and where the walk ended."""
+    clock = module["ports"]["clk"]["bits"][0]
+    path = []
+    while net != clock:
+        sources = driven.get(net, [])
+        assert len(sources) == 1, f"a clock net has drivers {sources}"
+        name, pin = sources[0]
+        cell = module["cells"][name]
+        path.append(cell["type"])
+        if pin == "GCLK":
+            return path, name
+        assert functions.get(cell["type"]) in (["A"], ["!A"]), \
+            f"a clock passes {' > '.join(path)}, not buffers and inverters alone"
+        assert len(path) <= 8, f"a clock loops through {' > '.join(path)}"
+        net = cell["connections"]["A"][0]
+    return path, None
+
+
+def registers(module):
+    return {name: cell for name, cell in module["cells"].items()
+            if "Q" in cell["connections"] and ({"CLK", "CLK_N"} & set(cell["connections"]))}
+
+
+def test_rare_registers_load_from_clock_gates(logic, functions):
+    driven = drivers(logic)
+    for net in GATED_NETS:
+        register, pin = driven[net_bit(logic, net)][0]
+        cell = logic["cells"][register]
+        assert pin == "Q" and "CLK" in cell["connections"], \
+            f"{net} leaves {cell['type']}, not a rising-edge register"
+        path, gate = clock_path(logic, driven, functions, cell["connections"]["CLK"][0])
+        assert gate is not None, f"the clock of {net} comes from clk through {' > '.join(path)}, ungated"
+        assert all(functions[kind] == ["A"] for kind in path[:-1]), \
+            f"the clock of {net} passes {' > '.join(path)} behind its gate"
+
+        # the result gates take the inverted clock, the word gate the clock itself
+        gate_clock = logic["cells"][gate]["connections"]["CLK"][0]
+        path, upstream = clock_path(logic, driven, functions, gate_clock)
+        inverters = sum(functions[kind] == ["!A"] for kind in path)
+        assert upstream is None, f"the gate of {net} sits behind another gate"
+        assert inverters == (0 if net.startswith("data") else 1), \
+            f"the gate of {net} takes clk through {' > '.join(path)}"
+
+
+def test_every_other_register_runs_on_the_free_clock(logic, functions):
+    driven = drivers(logic)
+    gated = {driven[net_bit(logic, net)][0][0] for net in GATED_NETS}
+    free = 0
+    for name, cell in registers(logic).items():
+        if name in gated:
+            continue
+        pin = "CLK_N" if "CLK_N" in cell["connections"] else "CLK"
+        path, gate = clock_path(logic, driven, functions, cell["connections"][pin][0])
+        assert gate is None, f"register {name} ({cell['type']}) runs on a gated clock"
+        assert all(functions[kind] == ["A"] for kind in path), \
+            f"the clock of {name} passes {' > '.join(path)}, not buffers alone"
+        free += 1
+    assert free == FREE_RUNNING, f"{free} registers run on the free clock, not {FREE_RUNNING}"
+
+
+# ------------------------------------------------------------------------------
 # Don't-use list
 # ------------------------------------------------------------------------------
 

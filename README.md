@@ -314,7 +314,7 @@ The files are arranged as below.
 |---|---|
 | cells/ | leaf cells (bootstrap_switch, cdac, ladder, tap_tree, comparator, ref_decap, vdd_decap) and the parents channel and lofsartwin |
 | layout/ | the comparator's layout script and the .mag text it writes |
-| rtl/ | sar_channel, sequencer, lofsartwin_logic and the co-simulation wrapper |
+| rtl/ | sar_channel, sequencer, clock_gate, lofsartwin_logic and the co-simulation wrapper |
 | benches/ | ngspice decks and the search scripts of the rows |
 | flow/ | flow settings and constraints, the flow and timing scripts, and the routed netlist writers |
 | python/lofsartwin/ | error and noise model, FFT and half-rate tone, INL and DNL, ngspice session, trim search and the logic delay of a corner |
