@@ -119,10 +119,11 @@ The converter is specified over the conditions below.
 5 Electrical characteristics
 ============================
 
-The characteristics below come from the CI run of commit 465c53b on a clean
+The characteristics below come from the CI run of commit 26ba318 on a clean
 clone, unless the table names another run. Each figure names its bench, its
 corner and the netlist that gave it: the extracted comparator layout, the
-other blocks as schematic transistors with wire-load estimates, and the model
+kit's standard cells from their extracted layout, the other blocks as
+schematic transistors with wire-load estimates, and the model
 fed with block runs at that corner. The corners are tt (1.8 V, 27 C), ss_cold
 (1.71 V, -40 C, high R and C) and ff_hot (1.89 V, 125 C, low R and C).
 Comparator figures are the worst of -40 and 125 C at each corner.
@@ -137,16 +138,16 @@ Comparator figures are the worst of -40 and 125 C at each corner.
      - Bench, corner, netlist
    * - SNDR at 0.9985 MHz, -0.5 dBFS, 10 MS/s
      - at least 57 dB
-     - 59.08 dB at ss_cold (60.35 at tt, 59.99 at ff_hot)
+     - 58.87 dB at ss_cold (60.30 at tt, 59.99 at ff_hot)
      - model, every corner, from block runs, the lower of the two signs of
        the channel difference
    * - SNDR at 4.89 MHz, -0.5 dBFS
      - printed
-     - 58.87 dB at ss_cold (59.94 at tt, 59.56 at ff_hot)
+     - 58.41 dB at ss_cold (59.49 at tt, 59.14 at ff_hot)
      - model, every corner, as above
    * - Tone at half the sample rate
      - printed
-     - 0.112 LSB at ff_hot (0.097 at tt, 0.074 at ss_cold)
+     - 0.110 LSB at ff_hot (0.099 at tt, 0.078 at ss_cold)
      - model, half the trim step as the channel difference, the larger of
        the two signs, as above
    * - DC error, eight levels per channel
@@ -155,19 +156,21 @@ Comparator figures are the worst of -40 and 125 C at each corner.
      - adc_dc, transistors with co-simulated logic
    * - Gain error, line fitted to the sixteen DC codes
      - printed
-     - +0.684 % at ff_hot (+0.610 at tt, +0.538 at ss_cold)
-     - adc_dc, as above, both channels alike
+     - +0.684 % at ff_hot and in channel B at tt (+0.610 in channel A at
+       tt, +0.538 at ss_cold)
+     - adc_dc, as above
    * - Offset error, line fitted to the sixteen DC codes
      - printed
-     - +0.07 LSB at tt (-0.05 at ss_cold, -0.06 at ff_hot)
-     - adc_dc, as above, both channels alike
+     - +0.07 LSB in channel A at tt (-0.06 in channel B at tt, -0.05 at
+       ss_cold, -0.06 at ff_hot)
+     - adc_dc, as above
    * - Model against transistors, DC codes
      - at most 1 LSB
      - 1 LSB at tt and ss_cold, 0 at ff_hot
      - model, its own converter run at four levels
    * - Largest DNL at the capacitor bits
      - at most 0.5 LSB
-     - 0.163 LSB at ff_hot (0.133 at tt, 0.117 at ss_cold)
+     - 0.162 LSB at ff_hot (0.134 at tt, 0.118 at ss_cold)
      - dac_weights, schematic
    * - Comparator noise
      - at most 0.6 mV
@@ -175,7 +178,7 @@ Comparator figures are the worst of -40 and 125 C at each corner.
      - comparator_noise, .noise estimate, extracted
    * - Comparator decision time, 1.2 mV
      - at most 3 ns
-     - 2.43 ns at ss_cold, 125 C
+     - 2.45 ns at ss_cold, 125 C
      - comparator_speed, extracted
    * - Trim step
      - at most 1 mV
@@ -187,7 +190,7 @@ Comparator figures are the worst of -40 and 125 C at each corner.
      - comparator_trim, extracted
    * - Comparator offset sigma
      - at most 3.93 mV
-     - 3.904 mV at ff_hot (3.855 at tt, 3.821 at ss_cold)
+     - 3.903 mV at ff_hot (3.855 at tt, 3.822 at ss_cold)
      - comparator_offset, 30 seeds at each corner, extracted
    * - Trim cover, in sigma of the pair
      - at least 3 (goal 3.6)
@@ -202,9 +205,9 @@ Comparator figures are the worst of -40 and 125 C at each corner.
    * - Sampling switch SFDR, 0.9375 MHz full scale (3 cycles in 16
        samples, the coherent frequency nearest 1 MHz)
      - at least 68 dB
-     - 94.63 dB at ss_cold (110.47 at tt, 104.73 at ff_hot)
-     - switch_sfdr, schematic, against the bench's own floor of 112.03 dB
-       (122.54 at tt, 114.96 at ff_hot)
+     - 94.69 dB at ss_cold (110.66 at tt, 104.93 at ff_hot)
+     - switch_sfdr, schematic, against the bench's own floor of 120.86 dB
+       (124.87 at tt, 116.43 at ff_hot)
    * - Switch device voltage, sine and full-scale steps
      - at most 1.95 V
      - 1.919 V at ff_hot, 1.924 V at ff, 1.89 V and -40 C
@@ -212,16 +215,16 @@ Comparator figures are the worst of -40 and 125 C at each corner.
        schematic
    * - DAC, tree and vref residue at a decision
      - at most 0.25 LSB
-     - 0.204 LSB at ss_cold
+     - 0.213 LSB at ss_cold
      - dac_settling, schematic
    * - Fine-search residue at a decision
      - at most 0.25 LSB
-     - 0.202 LSB at ss_cold (0.063 at tt, 0.048 at ff_hot)
+     - 0.205 LSB at ss_cold (0.063 at tt, 0.048 at ff_hot)
      - fine_search, schematic (tt and ff_hot by ``make fine-search-corners``
        on commit 090ca4d)
    * - Tap residue, every tap
      - at most 0.25 LSB
-     - 0.228 LSB at ss_cold
+     - 0.221 LSB at ss_cold
      - tap_sweep, schematic
 
 The whole specification is met at the three corners. The trim range stretch
@@ -233,7 +236,7 @@ tie keeps the trim cover at ss_cold short of its 3.6 sigma goal.
 =============
 
 The model bench prints the budget below at each corner (CI run of commit
-465c53b). Each term is turned on alone beside quantisation, in a record of the
+26ba318). Each term is turned on alone beside quantisation, in a record of the
 same mismatch draw, and its input-referred differential rms is the record's
 noise and distortion power less that of quantisation alone. The sum adds the
 terms as powers, and the last line is the model's record with every term on.
@@ -255,50 +258,50 @@ it.
      - 0.677 (61.46 dB)
      - 0.672 (61.53 dB)
    * - Comparator noise (.noise estimate)
-     - 0.242 (60.97 dB)
-     - 0.212 (61.06 dB)
+     - 0.241 (60.98 dB)
+     - 0.211 (61.06 dB)
      - 0.274 (60.86 dB)
    * - kT/C
      - 0.048 (61.48 dB)
-     - 0.038 (61.45 dB)
-     - 0.052 (61.50 dB)
+     - 0.039 (61.45 dB)
+     - 0.054 (61.50 dB)
    * - Channel difference, half the trim step
-     - 0.200 (61.13 dB)
+     - 0.201 (61.13 dB)
      - 0.135 (61.29 dB)
-     - 0.246 (60.98 dB)
+     - 0.247 (60.98 dB)
    * - Sampling distortion
      - 0.009 (61.50 dB)
-     - 0.032 (61.45 dB)
-     - 0.028 (61.52 dB)
+     - 0.035 (61.45 dB)
+     - 0.025 (61.52 dB)
    * - DAC mismatch (kit coefficients, one draw)
-     - 0.079 (61.44 dB)
-     - 0.112 (61.35 dB)
-     - 0.075 (61.48 dB)
+     - 0.081 (61.44 dB)
+     - 0.111 (61.35 dB)
+     - 0.076 (61.48 dB)
    * - Settling residue, each kind where it falls
      - 0.161 (61.26 dB)
-     - 0.488 (59.65 dB)
-     - 0.169 (61.26 dB)
-   * - Sampling skew, 17.0 ps
-     - 0.050 (61.48 dB)
-     - 0.047 (61.44 dB)
-     - 0.033 (61.52 dB)
+     - 0.510 (59.51 dB)
+     - 0.162 (61.29 dB)
+   * - Sampling skew, 28.7 ps
+     - 0.070 (61.45 dB)
+     - 0.076 (61.41 dB)
+     - 0.074 (61.48 dB)
    * - Sum of powers
-     - 0.768 (60.37 dB)
-     - 0.881 (59.17 dB)
-     - 0.791 (60.11 dB)
+     - 0.770 (60.35 dB)
+     - 0.895 (59.04 dB)
+     - 0.792 (60.09 dB)
    * - Full model record
-     - 0.769 (60.35 dB)
-     - 0.890 (59.08 dB)
+     - 0.774 (60.30 dB)
+     - 0.912 (58.87 dB)
      - 0.802 (59.99 dB)
 
-The full record lies within 0.11 dB of the sum of powers at every corner, so
+The full record lies within 0.17 dB of the sum of powers at every corner, so
 the terms add as independent errors. Settling is the largest term after
-quantisation at ss_cold, where the tree's move from tap 16 to 24 (0.202 LSB)
-is charged at every fine decision. The skew is the routed 17.0 ps between
+quantisation at ss_cold, where the worst fine residue (0.213 LSB, a tree
+step of dac_settling) is charged at every fine decision. The skew is the routed 28.7 ps between
 the two sampling edges with channel B late, an image tone of
-A pi f delta / sqrt(2), about 0.043 mV at 0.9985 MHz and -0.5 dBFS. The
+A pi f delta / sqrt(2), about 0.073 mV at 0.9985 MHz and -0.5 dBFS. The
 small terms of a single coherent record scatter by a few hundredths of a mV
-against that arithmetic (0.033 to 0.050 mV for the skew), and the
+against that arithmetic (0.070 to 0.076 mV for the skew), and the
 distortion term reads about three times its harmonics' own rms, which these
 runs did not explain. The switch's harmonics come from its tighter SFDR record, and a
 harmonic below the bench's floor is fed to the model at the floor.
@@ -361,7 +364,7 @@ The pair covers a channel difference of twice one comparator's trim range.
 Each mismatch sample of comparator_offset is read against its own trim range
 at each corner, and the cover in sigma of the pair is sqrt(2) over the sigma
 of offset / range, as the table below gives (30 seeds at each corner,
-extracted, CI run of commit 465c53b). Three sigma is the row and 3.6 sigma
+extracted, CI run of commit 26ba318). Three sigma is the row and 3.6 sigma
 the goal.
 
 .. list-table::
@@ -374,11 +377,11 @@ the goal.
      - ff_hot
    * - Offset sigma (mV)
      - 3.855
-     - 3.821
-     - 3.904
+     - 3.822
+     - 3.903
    * - Sigma of offset / range
-     - 0.362
-     - 0.453
+     - 0.363
+     - 0.454
      - 0.299
    * - Cover, sigma of the pair
      - 3.90
@@ -547,8 +550,12 @@ the channels every six cycles after that.
 
 Power is drawn from vdd and vref. The figure below comes from adc_power, the
 whole converter on transistors at tt with the routed logic (its clock tree,
-buffers and wire loads from the flow) over whole frames at 10 MS/s, in the
-CI run of commit 465c53b.
+gated clocks, buffers and wire loads from the flow) and every kit cell from
+its extracted layout, in the CI run of commit 26ba318. The input is a
+-0.5 dBFS sine at 1.015625 MHz through 200 Ohm and 1 pF per side, and the
+power is averaged over two whole frames of each channel, from 12 to 36 clock
+periods after the first rising edge of a frame after reset (266.7 to
+666.7 ns).
 
 .. list-table::
    :header-rows: 1
@@ -558,21 +565,23 @@ CI run of commit 465c53b.
      - Power
      - Bench, corner
    * - vdd
-     - 0.586 mW
+     - 0.562 mW
      - adc_power, tt
    * - vref
      - 0.180 mW
      - adc_power, tt
    * - Total
-     - 0.765 mW (limit 0.8 mW)
+     - 0.741 mW (limit 0.8 mW)
      - adc_power, tt
 
-The routed logic draws about 0.17 mW more than a synthesised netlist
-without clock tree (0.600 mW in all on that netlist), from its clock tree,
-hold buffers and routed wire. The tap trees' wider NMOS, which the fine
-searches need at ss_cold, add 12.4 uW to their select lines. The clock tree
-is built without the flow's dummy loads, which had cost 47 uW after the
-fanout repair (design note 8.9), and 4.4 % of the limit is left.
+The vref share follows the codes converted in the window, because the
+arrays' drivers draw their charge from vref, so the figure holds for this
+input and window. The clocks of the result and word registers
+are gated, since those registers load once a frame, and the clock tree is
+built of clkbuf_2 (design note 8.11). Before that change the converter drew
+0.941 mW with the kit cells from their layout, of which the routed logic
+took 0.447 mW of vdd power and the two comparators 0.204 mW (design note
+8.10). 7.4 % of the limit is left.
 
 The comparator layout is shown below.
 

@@ -140,8 +140,10 @@ showed them.
    The switch benches now use the sparse solver, which read
    1.924 V of stress at ff, 1.89 V and -40 C and 104.93 dB at ff_hot
    (floor 116.43 dB, stress 1.919 V), against 1.924 V and 104.73 dB before
-   (``signoff sim`` of switch_stress and switch_sfdr, on the tree that
-   became this note's commit). switch_sfdr took 6.0 CPU minutes at ff_hot.
+   (``signoff sim`` of switch_stress and switch_sfdr on the tree that became
+   commit 26ba318, and the same in its CI run). switch_sfdr took 6.0 minutes
+   at ff_hot, against 3.9 CPU minutes a corner with KLU in the CI run of
+   commit 465c53b.
 
 2 Capacitor array
 =================
@@ -236,7 +238,7 @@ showed them.
    inv_2, as the coarse bits do, and read 0.221 and 0.233 LSB in tap_sweep,
    0.205 LSB in fine_search and 0.213 LSB in dac_settling at ss_cold
    (``signoff sim``, schematic with the extracted comparator and the kit
-   cells from their layout).
+   cells from their layout, and the same in the CI run of commit 26ba318).
 
 4 Comparator
 ============

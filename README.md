@@ -79,11 +79,12 @@ The ports of the top cell are listed below.
 ## 3 Results
 
 The results are listed in the table below. Unless the Run column says
-otherwise, each figure comes from the CI run of commit 465c53b on a clean
+otherwise, each figure comes from the CI run of commit 26ba318 on a clean
 clone with an empty HOME, and names the bench, the corner and the netlist
 that gave it. The comparator is the extracted layout in every bench that
-holds it, and every other block is schematic transistors with wire-load
-estimates. Comparator figures are the worst of both ends of the temperature
+holds it, the kit's standard cells are simulated from their extracted
+layout in every bench, and every other block is schematic transistors with
+wire-load estimates. Comparator figures are the worst of both ends of the temperature
 range at each corner, and mismatch figures come from fixed seeds.
 `signoff/pending` lists every row that is not met or not built. It holds no
 binding row of the specification, only the trim range stretch goal and the
@@ -93,65 +94,70 @@ project's 3.6 sigma trim cover goal.
 |---|---|---|---|
 | convert_typical | at most 4 LSB | 3 LSB, both channels | adc_dc, tt, schematic with the extracted comparator and co-simulated logic |
 | dc_codes | at most 4 LSB | 3 LSB at tt and ff_hot, 2 LSB at ss_cold | adc_dc, each corner, as above |
-| power | at most 0.8 mW | 0.765 mW (vdd 0.586, vref 0.180) | adc_power, tt, schematic with the extracted comparator and the routed logic with its wire loads |
+| power | at most 0.8 mW | 0.741 mW (vdd 0.562, vref 0.180) | adc_power, tt, schematic with the extracted comparator and the routed logic with its wire loads |
 | comparator_noise | at most 0.6 mV | 0.295 mV, .noise estimate | comparator_noise, ff_hot at 125 C, extracted |
 | comparator_noise_stretch | at most 0.4 mV | 0.295 mV, .noise estimate | comparator_noise, ff_hot at 125 C, extracted |
-| comparator_resolve | at most 3 ns | 2.43 ns | comparator_speed, ss_cold at 125 C, extracted |
+| comparator_resolve | at most 3 ns | 2.45 ns | comparator_speed, ss_cold at 125 C, extracted |
 | trim_step | at most 1 mV | 0.94 mV (0.76 at tt, 0.60 at ss_cold) | comparator_trim, ff_hot, extracted |
 | trim_range (stretch) | at least 15 mV | 8.48 mV, not met | comparator_trim, ss_cold, extracted |
 | trim_cover (project) | at least 8.34 mV | 8.48 mV (10.70 at tt, 13.16 at ff_hot) | comparator_trim, ss_cold, extracted |
-| offset_sigma (project) | at most 3.93 mV | 3.904 mV at ff_hot (3.855 at tt, 3.821 at ss_cold) | comparator_offset, 30 seeds at each corner, extracted |
-| trim_cover_sigma (project) | at most 0.4714 | 0.453 at ss_cold (0.362 at tt, 0.299 at ff_hot), a cover of 3.12 sigma of the pair (3.90 and 4.74) | comparator_offset, sigma of offset over each seed's own trim range, 30 seeds at each corner, extracted |
-| trim_cover_sigma_goal (project, stretch) | at most 0.3896 | 0.453 at ss_cold, not met | as above |
+| offset_sigma (project) | at most 3.93 mV | 3.903 mV at ff_hot (3.855 at tt, 3.822 at ss_cold) | comparator_offset, 30 seeds at each corner, extracted |
+| trim_cover_sigma (project) | at most 0.4714 | 0.454 at ss_cold (0.363 at tt, 0.299 at ff_hot), a cover of 3.12 sigma of the pair (3.90 and 4.74) | comparator_offset, sigma of offset over each seed's own trim range, 30 seeds at each corner, extracted |
+| trim_cover_sigma_goal (project, stretch) | at most 0.3896 | 0.454 at ss_cold, not met | as above |
 | channel_offset | at most 1 mV | 0.059 to 0.340 mV | channel_offset, tt, ten seeds, schematic with the extracted comparator |
 | channel_offset_untrimmed | printed | 0.098 to 4.49 mV, within 0.05 mV | channel_offset, tt, ten seeds, as above |
-| switch_sfdr | at least 68 dB | 94.63 dB, floor 112.03 dB (110.47 at tt, floor 122.54; 104.73 at ff_hot, floor 114.96) | switch_sfdr, ss_cold, schematic with the extracted comparator |
+| switch_sfdr | at least 68 dB | 94.69 dB, floor 120.86 dB (110.66 at tt, floor 124.87; 104.93 at ff_hot, floor 116.43) | switch_sfdr, ss_cold, schematic with the extracted comparator |
 | switch_stress (project) | at most 1.95 V | 1.919 V (1.835 at tt, 1.771 at ss_cold) | switch_sfdr with full-scale steps inside and outside a tracking window, ff_hot, as above |
-| dac_settling (project) | at most 0.25 LSB | 0.204 LSB (0.038 at tt, 0.046 at ff_hot) | dac_settling, ss_cold, schematic with the extracted comparator |
-| fine_settling (project) | at most 0.25 LSB | 0.202 LSB | fine_search, ss_cold, as above |
-| tap_settling (project) | at most 0.25 LSB | 0.228 LSB (0.056 at tt, 0.065 at ff_hot) | tap_sweep, ss_cold, as above |
-| dac_dnl (project) | at most 0.5 LSB | 0.163 LSB at ff_hot (0.133 at tt, 0.117 at ss_cold) | dac_weights, every corner, schematic |
-| model_sndr | at least 57 dB | 59.08 dB at ss_cold (60.35 at tt, 59.99 at ff_hot) | model, every corner, from this corner's block runs |
+| dac_settling (project) | at most 0.25 LSB | 0.213 LSB (0.030 at tt, 0.057 at ff_hot) | dac_settling, ss_cold, schematic with the extracted comparator |
+| fine_settling (project) | at most 0.25 LSB | 0.205 LSB | fine_search, ss_cold, as above |
+| tap_settling (project) | at most 0.25 LSB | 0.221 LSB (0.064 at tt, 0.062 at ff_hot) | tap_sweep, ss_cold, as above |
+| dac_dnl (project) | at most 0.5 LSB | 0.162 LSB at ff_hot (0.134 at tt, 0.118 at ss_cold) | dac_weights, every corner, schematic |
+| model_sndr | at least 57 dB | 58.87 dB at ss_cold (60.30 at tt, 59.99 at ff_hot) | model, every corner, from this corner's block runs |
 | model_sndr_stretch | at least 58.5 dB | as above | as above |
 | model_agreement | at most 1 LSB | 1 LSB at tt and ss_cold, 0 at ff_hot | model against its own converter run at four levels, every corner |
 | logic_bench | 0 failures | 0 | logic_bench, Icarus on the RTL and on the routed netlist |
 | logic_reset | 0 unknown outputs | 0 | logic_bench, decisions unknown until their first evaluation |
 | logic_routing | 0 violations | 0 | logic_flow, stock OpenROAD flow, DRC, routing, antenna, slew, capacitance and fanout (limit 16) |
-| logic_slack_slow | at least 0 ns | 0.313 ns (0.520 at ss_100C_1v60) | logic_flow, ss_n40C_1v60 and ss_100C_1v60 with 5 % derate |
-| logic_slack_fast | at least 0 ns | 0.149 ns (0.166 at ff_100C_1v95) | logic_flow, ff_n40C_1v95 and ff_100C_1v95 with 5 % derate |
+| logic_slack_slow | at least 0 ns | 0.362 ns (0.398 at ss_100C_1v60) | logic_flow, ss_n40C_1v60 and ss_100C_1v60 with 5 % derate |
+| logic_slack_fast | at least 0 ns | 0.148 ns at ff_100C_1v95 (0.150 at ff_n40C_1v95) | logic_flow, ff_n40C_1v95 and ff_100C_1v95 with 5 % derate |
 
 The cover in sigma of the pair is sqrt(2) divided by the trim_cover_sigma
 figure, and three sigma is the rule. The model runs half the trim step of
 the corner as the channel difference with both signs and keeps the lower
 SNDR, which the minus sign gives at every corner, and it also prints the
-SNDR near 4.9 MHz (58.87 to 59.94 dB) and the tone at half the sample rate
-(0.074 to 0.112 LSB). adc_dc's post script fits a line to the sixteen codes
-of each corner: a gain error of +0.610 % at tt, +0.538 % at ss_cold and
-+0.684 % at ff_hot, and an offset error of +0.07, -0.05 and -0.06 LSB, the
-same in both channels.
+SNDR near 4.9 MHz (58.41 to 59.49 dB) and the tone at half the sample rate
+(0.078 to 0.110 LSB). adc_dc's post script fits a line to the sixteen codes
+of each corner and channel: a gain error of +0.538 % at ss_cold and +0.684 %
+at ff_hot in both channels, and at tt +0.610 % in channel A and +0.684 % in
+channel B, whose code at -431.5 LSB is one lower. The offset error is -0.05
+and -0.06 LSB at ss_cold and ff_hot, and +0.07 and -0.06 LSB in the two
+channels at tt.
 logic_flow holds every DAC and tree control within 2.5 ns of the falling
 clock edge at ss_n40C_1v60 with derate. Every control leaves a falling-edge
 register on a leaf of the clock tree, which reaches it from clk through two
-clkbuf_16 stages and no inverter. The MSB of each code leaves dfbbn_1, the
+clkbuf_2 stages and no inverter. The MSB of each code leaves dfbbn_1, the
 kit's falling-edge register with a set, the other 22 controls and both track
-outputs leave dfrtn_1, and the reset synchroniser is two dfbbp_1. The routed
-skew of the track outputs' falling (sampling) edges is 17.0 ps at worst, and
-the controls of a corner leave within 0.53 ns of each other (ss_n40C_1v60;
-logic_flow fails beyond 0.6 ns). logic_flow writes the latest
+outputs leave dfrtn_1, and the reset synchroniser is two dfbbp_1. The result
+registers of each channel and the output word load once a frame, so those 35
+registers run on clocks gated by three dlclkp_2, and only 31 registers and
+the gates take the free-running clock. The routed skew of the track outputs'
+falling (sampling) edges is 28.7 ps at worst, and the controls of a corner
+leave within 0.541 ns of each other (ss_n40C_1v60; logic_flow fails beyond
+0.6 ns). logic_flow writes the latest
 clock-to-control delay of each timed corner into build/flow/logic_delay.spice,
-which every deck and the model read: 1.016 ns at tt_025C_1v80, 0.697 ns at
-ff_100C_1v95 (ff_hot), 0.699 ns at ff_n40C_1v95 (the fast cold crossings),
-and the 2.5 ns bound of the constraints below 1.75 V (routed 2.083 ns at
-ss_n40C_1v60 and 1.886 ns at ss_100C_1v60). logic_flow fails when that file
+which every deck and the model read: 1.038 ns at tt_025C_1v80, 0.728 ns at
+ff_100C_1v95 (ff_hot), 0.679 ns at ff_n40C_1v95 (the fast cold crossings),
+and the 2.5 ns bound of the constraints below 1.75 V (routed 2.036 ns at
+ss_n40C_1v60 and 2.002 ns at ss_100C_1v60). logic_flow fails when that file
 disagrees with its own timing.
 
 fine_search runs both channels through interleaved frames whose fine
 searches land on the weakest taps (side n through taps 16, 24, 28, 26, 25 and
 side p through taps 23 to 27, and searches that end at taps 14 to 17), with
 the other channel sampling and taking its MSB down beside them. At ss_cold
-the worst fine decision leaves 0.202 LSB (the move from tap 16 to 24), the
-worst coarse decision beside the other channel's fine moves 0.122 LSB, and
-the other channel's fine moves shift a sample by at most 0.017 LSB.
+the worst fine decision leaves 0.205 LSB (the move from tap 16 to 24), the
+worst coarse decision beside the other channel's fine moves 0.130 LSB, and
+the other channel's fine moves shift a sample by at most 0.020 LSB.
 `make fine-search-corners` runs it at tt and ff_hot, which gave 0.063 and
 0.048 LSB on the tree of commit 090ca4d (`signoff sim`). switch_sfdr takes
 its SFDR from a 16-sample record of 3 cycles, run once at the deck's
@@ -163,8 +169,8 @@ runs are shared include files (benches/switch_front.spice and
 benches/switch_stress.spice), and the crossed corners, which hold only the
 stress row, run them without the SFDR records as switch_stress.
 
-The first data_valid of adc_dc comes at 367.6 ns (tt), 369.6 ns (ss_cold) and
-368.0 ns (ff_hot), with the first word of channel B's first complete frame
+The first data_valid of adc_dc comes at 368.1 ns (tt), 369.7 ns (ss_cold) and
+367.7 ns (ff_hot), with the first word of channel B's first complete frame
 (366.7 ns plus the output delay). channel_offset at ss_cold
 (`make channel-offset-cold`, the same ten seeds, commit 2eadd14) gave 0.008 to 0.231 mV after
 the paired trim and 0.098 to 4.49 mV before it, with no channel at the end of
@@ -184,55 +190,59 @@ the CI run.
 
 | Corner | Bench and figure | Result |
 |---|---|---|
-| ss, 1.71 V, 125 C | dac_settling | 0.477 LSB before the array's pull-downs were widened, 0.190 LSB on the tree of commit 090ca4d (signoff/crossed.toml, CI run of commit 465c53b) |
-| ss, 1.71 V, 125 C | tap_sweep | 0.193 LSB, and 0.247 LSB on the tree of commit 626085a (signoff/crossed.toml, the same in the CI run of commit 465c53b) |
+| ss, 1.71 V, 125 C | dac_settling | 0.477 LSB before the array's pull-downs were widened, 0.190 LSB on the tree of commit 090ca4d, and 0.207 LSB with the kit cells from their layout (signoff/crossed.toml, CI run of commit 26ba318) |
+| ss, 1.71 V, 125 C | tap_sweep | 0.193 LSB, and 0.247 LSB on the tree of commit 626085a, 0.263 LSB with the kit cells from their layout (design note 3.7), and 0.233 LSB with the selects on buf_2 and inv_2 (signoff/crossed.toml, CI run of commit 26ba318) |
 | ff, 1.71 V, -40 C | dac_settling, tap_sweep | 0.178 LSB, 0.045 LSB, and tap_sweep 0.032 LSB on the tree of commit 626085a |
 | ff, 1.89 V, 125 C, high R and C | dac_settling, tap_sweep | 0.028 LSB, 0.075 LSB, and tap_sweep 0.070 LSB on the tree of commit 626085a |
 | ss, 1.71 V, -40 C, low R and C | dac_settling, tap_sweep | 0.207 LSB, 0.079 LSB, and tap_sweep 0.116 LSB on the tree of commit 626085a |
 | all four | fine_search | at most 0.160 LSB (ss, 1.71 V, 125 C) on the tree of commit 626085a |
 | all four | comparator_trim, comparator_speed | step at most 0.83 mV, range at least 7.45 mV, decision at most 2.09 ns |
 | ss, 1.71 V, 125 C; ss, 1.71 V, -40 C, low R and C; ff, 1.89 V, 125 C, high R and C | switch_sfdr | stress 1.741, 1.758 and 1.921 V, SFDR 84.2, 84.3 and 93.8 dB |
-| ff, 1.71 V, -40 C | switch_sfdr, switch_stress | 2.171 V from a false operating point of the bench (vdd at 1.59 V), which now sets its supplies and fails on a false one; 1.746 V with the steps inside a tracking window (switch_stress in signoff/crossed.toml, CI run of commit 465c53b) |
-| ff, 1.89 V, -40 C | switch_sfdr, switch_stress | 1.924 V with the steps inside a tracking window, the largest stress of any corner, at the switch's first turn-on (switch_stress in signoff/crossed.toml, CI run of commit 465c53b) |
+| ff, 1.71 V, -40 C | switch_sfdr, switch_stress | 2.171 V from a false operating point of the bench (vdd at 1.59 V), which now sets its supplies and fails on a false one; 1.747 V with the steps inside a tracking window (switch_stress in signoff/crossed.toml, CI run of commit 26ba318) |
+| ff, 1.89 V, -40 C | switch_sfdr, switch_stress | 1.924 V with the steps inside a tracking window, the largest stress of any corner, at the switch's first turn-on (switch_stress in signoff/crossed.toml, CI run of commit 26ba318) |
 
-The CPU time of each bench in the CI run of commit 465c53b is listed below,
-read from the kernel's user and system time of every process under each
-run's folder, sampled every 2 s. The whole run took 123.2 CPU minutes (7302 s
-user and 90 s system, `/usr/bin/time -v`) and 20.6 minutes of wall time on
-eight cores with nothing else running, of which the samples cover 118.6
-minutes. The last column is the CI run of commit b78e01a (99.9 CPU minutes).
-The model grew by its runs of the three settling decks (5.4 to 6.0 CPU
-minutes a corner, printed as settling_cpu_min) and of the switch's two SFDR
-records, switch_sfdr by its tighter record, and the fault
-channel_b_five_behind by a run of the stock flow. The crossed corners run the
-switch bench without its SFDR records, which took 9.2 CPU minutes in the CI
-run of commit d38d3d5 and 4.0 here. On a machine of two cores the run needs
-about 62 minutes of wall time. The run of commit 626085a took 1.6 times the
-CPU time of the same work on a slower machine, which would bring this run to
-about 197 CPU minutes and 99 minutes on two cores, inside CI's 120 but with
-little margin. The model's settling and switch runs repeat runs that the
-rows make at the same corners, and they are the next cut.
+The whole CI run of commit 26ba318 took 176.1 CPU minutes (10450 s user and
+115 s system, `/usr/bin/time -v`) and 29.8 minutes of wall time on eight
+cores with nothing else running, against 123.2 CPU minutes for commit
+465c53b. The run time of each bench is listed below, taken from the times
+of the files in each run's folder (from its netlist to its last output). A
+run among more runs than cores takes longer than its CPU time, so these
+times sum to 192 minutes, and the model, which runs some of its decks side
+by side, took 20.5 CPU minutes at tt alone in a separate run on a quiet
+machine (`/usr/bin/time -v signoff sim`). The last column is the CPU time
+of each bench in the CI run of commit 465c53b, sampled from the kernel every
+2 s.
 
-| Bench | Runs in CI | CPU minutes, 465c53b | CPU minutes, b78e01a |
+The growth has two causes. The kit cells from their extracted layout slow
+every whole-converter run (adc_dc, adc_power, channel_offset and the
+model's converter runs), and the switch benches and the model's switch runs
+use the sparse solver, which is slower than KLU (design note 1.14). On a
+machine of two cores the run needs about 88 minutes of wall time. The run of
+commit 626085a took 1.6 times the CPU time of the same work on a slower
+machine, which would bring this run to about 282 CPU minutes and over CI's
+120 minutes on two cores. The model's settling and switch runs repeat runs
+that the rows make at the same corners, and they are the next cut.
+
+| Bench | Runs in CI | Run minutes, 26ba318 | CPU minutes, 465c53b |
 |---|---|---|---|
-| model | 3 | 34.3 | 14.2 |
-| channel_offset | 10 samples | 13.3 | 14.2 |
-| switch_sfdr | 3 | 11.7 | 4.3 |
-| switch_stress | 2 in `signoff/crossed.toml` (switch_sfdr for b78e01a) | 4.0 | 2.8 |
-| adc_dc | 3 | 9.8 | 12.5 |
-| adc_power | 1 | 8.3 | 9.3 |
-| comparator_offset | 30 samples at each corner | 7.8 | 7.8 |
-| tap_sweep | 3, and 1 in `signoff/crossed.toml` | 3.7 and 1.6 | 4.1 and 2.0 |
-| dac_settling | 3, and 1 in `signoff/crossed.toml` | 3.7 and 1.5 | 4.1 and 1.7 |
-| fault swapped_tree_selects | 3 runs of tap_sweep | 3.5 | 3.8 |
-| stock flow (openroad processes) | 1 in `make test`, 1 for the fault channel_b_five_behind (none for b78e01a) | 3.2 | 1.8 |
-| fine_search | 1 (ss_cold) | 3.0 | 4.3 |
-| comparator_trim | 3, and 3 in `signoff/comparator.toml` | 2.3 and 2.3 | 2.4 and 2.5 |
-| comparator_speed | 3, both temperatures | 1.8 | 1.9 |
-| dac_weights | 3 | 0.9 | 0.9 |
-| fault missing_array_unit | 3 runs of dac_weights | 0.9 | 0.9 |
-| comparator_noise | 3, both temperatures | 0.1 | 0.2 |
-| logic_bench, logic_flow, the comparator's DRC, LVS and extraction, the tests and the builds | 1 each | about 5.5 together, the rest of the whole | about 3.4 together |
+| model | 3 | 48.4 (20.5 CPU minutes at tt alone) | 34.3 |
+| switch_sfdr | 3 | 25.0 | 11.7 |
+| channel_offset | 10 samples | 18.8 | 13.3 |
+| adc_dc | 3 | 18.4 | 9.8 |
+| adc_power | 1 | 13.6 | 8.3 |
+| comparator_offset | 30 samples at each corner | 10.7 | 7.8 |
+| switch_stress | 2 in `signoff/crossed.toml` | 10.3 | 4.0 |
+| tap_sweep | 3, and 1 in `signoff/crossed.toml` | 6.0 and 4.5 | 3.7 and 1.6 |
+| dac_settling | 3, and 1 in `signoff/crossed.toml` | 6.8 and 4.2 | 3.7 and 1.5 |
+| fault swapped_tree_selects | 3 runs of tap_sweep | 5.2 | 3.5 |
+| fine_search | 1 (ss_cold) | 4.4 | 3.0 |
+| comparator_trim | 3, and 3 in `signoff/comparator.toml` | 4.1 and 5.0 | 2.3 and 2.3 |
+| comparator_speed | 3, both temperatures | 4.1 | 1.8 |
+| dac_weights | 3 | 1.2 | 0.9 |
+| fault missing_array_unit | 3 runs of dac_weights | 1.1 | 0.9 |
+| comparator_noise | 3, both temperatures | 0.4 | 0.1 |
+| stock flow | 1 in `make test` (2.7 CPU minutes, flow_cpu_min), 1 for the fault channel_b_five_behind | not timed | 3.2 |
+| logic_bench, logic_flow, the comparator's DRC, LVS and extraction, the tests and the builds | 1 each | not timed | about 5.5 together |
 
 ## 4 Use
 
@@ -263,17 +273,17 @@ configurations run beside the converter's, each to its own log, which
 Four planted faults run in CI, each a patch applied to a copy whose first
 lines say that it is a deliberate test bug. swapped_tree_selects exchanges the
 select inputs of levels 3 and 4 of tap_tree and fails tap_settling (a 16.4 LSB
-step error at every corner in the CI run of commit 465c53b, and 0.322 LSB in
+step error at every corner in the CI run of commit 26ba318, and 0.322 LSB in
 fine_search at ss_cold, run once outside CI on commit 090ca4d). Run once in adc_dc at tt outside CI (commit 215ab2c), it
 gave a 9 LSB error. missing_array_unit leaves one of the eight units of
 capacitor bit 3 out of the array and fails dac_dnl (33.2 LSB at every corner
-in the CI run of commit 465c53b). The model takes its DAC weights from the same
+in the CI run of commit 26ba318). The model takes its DAC weights from the same
 deck, so the fault moves the model's SNDR too, from 60.73 to 28.75 dB at tt
 (the model computed with that run's weights in place of those of an
 unpatched model run).
 channel_b_five_behind runs channel B five cycles behind channel A, reruns the
 stock flow on the patched RTL, and fails logic_bench on the routed netlist
-(14172 failed checks in the CI run of commit 465c53b). trim_unit_open removes the via that joins one bit-3 trim unit to
+(14172 failed checks in the CI run of commit 26ba318). trim_unit_open removes the via that joins one bit-3 trim unit to
 drain_p in the layout, and fails LVS.
 
 Five records run outside CI as make targets. `make channel-offset-cold` runs
