@@ -694,7 +694,9 @@ showed them.
 8.11 Clock power of the logic
    The routed logic clocked all 66 registers every cycle through a root and
    eight leaf clkbuf_16, which OpenSTA put at 0.153 mW for the tree and
-   0.169 mW for the registers' clock pins at tt. The result registers load
+   0.169 mW for the registers at tt (report_power on the routed database of
+   commit 465c53b with the typical Liberty and an input activity of 0.05,
+   run once outside CI). The result registers load
    only at the falling edge of cycle 11 and the output word only when a
    channel ends its frame, so those 35 registers now run on clocks gated by
    three dlclkp_2, the result registers as rising-edge registers behind an
@@ -704,4 +706,5 @@ showed them.
    cells, and logic_flow gives 0.362 and 0.148 ns of derated slack at the
    slow and fast corners and 0.541 ns of control spread at ss_n40C_1v60.
    adc_power then reads 0.741 mW at tt (vdd 0.562, vref 0.180 mW), with the
-   selects of note 3.7 (``signoff sim`` at tt, kit cells from their layout).
+   selects of note 3.7 (``signoff sim`` at tt with the kit cells from their
+   layout, and the same in the CI run of commit 26ba318).

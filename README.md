@@ -213,11 +213,14 @@ machine (`/usr/bin/time -v signoff sim`). The last column is the CPU time
 of each bench in the CI run of commit 465c53b, sampled from the kernel every
 2 s.
 
-The growth has two causes. The kit cells from their extracted layout slow
-every whole-converter run (adc_dc, adc_power, channel_offset and the
-model's converter runs), and the switch benches and the model's switch runs
-use the sparse solver, which is slower than KLU (design note 1.14). On a
-machine of two cores the run needs about 88 minutes of wall time. The run of
+The growth came with two changes, which were not timed apart in CI. The kit
+cells from their extracted layout are in every bench (adc_power took 10.3
+minutes at tt in a `signoff sim` run with them on the logic of commit 465c53b,
+against 8.3 CPU minutes
+without), and the switch benches and the model's switch runs use the sparse
+solver, which took 6.0 minutes for switch_sfdr at ff_hot against 3.9 CPU
+minutes a corner with KLU (design note 1.14). By arithmetic, a machine of
+two cores needs about 88 minutes of wall time for this run (176.1 / 2). The run of
 commit 626085a took 1.6 times the CPU time of the same work on a slower
 machine, which would bring this run to about 282 CPU minutes and over CI's
 120 minutes on two cores. The model's settling and switch runs repeat runs
