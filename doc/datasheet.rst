@@ -150,9 +150,11 @@ Comparator figures are the worst of -40 and 125 C at each corner.
      - 0.110 LSB at ff_hot (0.099 at tt, 0.078 at ss_cold)
      - model, half the trim step as the channel difference, the larger of
        the two signs, as above
-   * - DC error, eight levels per channel
+   * - DC error, eight levels per channel from -431.5 to +442.5 LSB about
+       mid-scale (codes 80 to 954)
      - at most 4 LSB
-     - 3 LSB at tt and ff_hot, 2 LSB at ss_cold
+     - 3 LSB at tt and ff_hot, 2 LSB at ss_cold, over this span only; nearer
+       full scale the error grows with the gain error
      - adc_dc, transistors with co-simulated logic
    * - Gain error, line fitted to the sixteen DC codes
      - printed

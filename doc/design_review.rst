@@ -21,9 +21,9 @@ converter, its model, logic and claims, and of the plan's sections on worst
 cases and the drawn channel, found R5-1 to R5-16, of which the worst cases,
 the comparator's reads, the CI time, the logic netlist and delays, the
 model's terms and the switch bench's floor are covered here (R5-1 to R5-12,
-R5-14 and R5-15). A review of the power bench found R6-1. Each row gives
-the failing case, its
-severity, the fix and the run or test that covers it. A row whose cover is not
+R5-14 and R5-15). A review of the power bench found R6-1, and one of the
+documents found R6-2. Each row gives the failing case, its severity, the fix
+and the run or test that covers it. A row whose cover is not
 built yet says so, and the missing part is listed in ``signoff/pending``.
 
 2 Findings
@@ -526,3 +526,10 @@ The findings and their cover are listed in the table below.
        note 3.7).
      - power, tests/test_kit_cells.py, and tests/test_routed_netlist.py for
        the gated registers.
+   * - R6-2
+     - The DC error figures named no span, though adc_dc's eight levels
+       reach only -431.5 to +442.5 LSB and the error grows with the gain
+       error toward full scale.
+     - Minor
+     - The datasheet and README rows name the span.
+     - dc_codes and convert_typical, adc_dc.

@@ -92,8 +92,8 @@ project's 3.6 sigma trim cover goal.
 
 | Row | Limit | Figure | Run (bench, corner, netlist) |
 |---|---|---|---|
-| convert_typical | at most 4 LSB | 3 LSB, both channels | adc_dc, tt, schematic with the extracted comparator and co-simulated logic |
-| dc_codes | at most 4 LSB | 3 LSB at tt and ff_hot, 2 LSB at ss_cold | adc_dc, each corner, as above |
+| convert_typical | at most 4 LSB | 3 LSB, both channels, at eight levels from -431.5 to +442.5 LSB; nearer full scale the error grows with the gain error | adc_dc, tt, schematic with the extracted comparator and co-simulated logic |
+| dc_codes | at most 4 LSB | 3 LSB at tt and ff_hot, 2 LSB at ss_cold, at eight levels from -431.5 to +442.5 LSB; nearer full scale the error grows with the gain error | adc_dc, each corner, as above |
 | power | at most 0.8 mW | 0.741 mW (vdd 0.562, vref 0.180) | adc_power, tt, schematic with the extracted comparator and the routed logic with its wire loads |
 | comparator_noise | at most 0.6 mV | 0.295 mV, .noise estimate | comparator_noise, ff_hot at 125 C, extracted |
 | comparator_noise_stretch | at most 0.4 mV | 0.295 mV, .noise estimate | comparator_noise, ff_hot at 125 C, extracted |
