@@ -216,15 +216,18 @@ of each bench in the CI run of commit 465c53b, sampled from the kernel every
 The growth came with two changes, which were not timed apart in CI. The kit
 cells from their extracted layout are in every bench (adc_power took 10.3
 minutes at tt in a `signoff sim` run with them on the logic of commit 465c53b,
-against 8.3 CPU minutes
-without), and the switch benches and the model's switch runs use the sparse
-solver, which took 6.0 minutes for switch_sfdr at ff_hot against 3.9 CPU
-minutes a corner with KLU (design note 1.14). By arithmetic, a machine of
-two cores needs about 88 minutes of wall time for this run (176.1 / 2). The run of
-commit 626085a took 1.6 times the CPU time of the same work on a slower
-machine, which would bring this run to about 282 CPU minutes and over CI's
-120 minutes on two cores. The model's settling and switch runs repeat runs
-that the rows make at the same corners, and they are the next cut.
+against 8.3 CPU minutes without), and the switch benches and the model's
+switch runs use the sparse solver, which took 6.0 minutes for switch_sfdr at
+ff_hot against 3.9 CPU minutes a corner with KLU (design note 1.14). The CI
+runs of commits 580e72e and c06ac34, which change only documents and a
+comment, took 164.4 and 191.7 CPU minutes on the same machine, so runs of one
+tree differ by up to 17 % and the highest leaves 8.3 minutes under the 200
+CPU-minute budget. By arithmetic, a machine of two cores needs about 96
+minutes of wall time for the highest (191.7 / 2). The run of commit 626085a
+took 1.6 times the CPU time of the same work on a slower machine, which would
+bring the run of 26ba318 to about 282 CPU minutes and over CI's 120 minutes on
+two cores. The model's settling and switch runs repeat runs that the rows make
+at the same corners, and they are the next cut.
 
 | Bench | Runs in CI | Run minutes, 26ba318 | CPU minutes, 465c53b |
 |---|---|---|---|
