@@ -10,7 +10,7 @@ PYTHON ?= python3
 
 export TMPDIR := /tmp
 
-.PHONY: all cosim flow routed delay python test logic-bench dc channel-offset-cold fine-search-corners sine layout plots clean
+.PHONY: all cosim flow routed delay python test logic-bench dc channel-offset-cold sine layout plots clean
 
 all: cosim flow routed delay python
 
@@ -88,10 +88,6 @@ logic-bench: routed
 dc: all
 	signoff sim signoff/lofsartwin.toml adc_dc --corner tt
 	@grep '^level' $(BUILD)/signoff/lofsartwin.sim.adc_dc/spec/adc_dc/tt/run.log
-
-# fine searches at tt and ff_hot; CI runs them at ss_cold, where they bind
-fine-search-corners:
-	signoff sim signoff/lofsartwin.toml fine_search --corner tt,ff_hot --out $(BUILD)/signoff/fine_search_corners
 
 # whole converter on a coherent sine at tt, code by code against the model's
 # noise-off codes, about 11 CPU minutes for the sine and 5 for the model run

@@ -11,7 +11,9 @@ estimate and trim step, the switch's harmonics and the array's capacitance.
 The capacitor and string mismatch come from the kit's matching coefficients,
 and the skew between the two sampling instants from the routed logic's
 timing. A whole-converter DC run on transistors, started first, is compared
-code by code with the model.
+code by code with the model. The settling decks' own figures are printed
+again under each deck's name, and the settling rows read them there, so each
+deck runs once a corner.
 """
 
 import dataclasses
@@ -49,6 +51,19 @@ OFFSET_STEPS = 7                       # 78 uV, 0.03 LSB
 SWITCH_SAMPLES = 16
 SWITCH_CYCLES = 3
 TAPS = " ".join(f"t{k}" for k in range(1, 32))
+# the figures that each settling deck prints, which the model prints again under
+# the deck's name, so that the settling rows read them from the model's runs
+DECK_FIGURES = {
+    "dac_settling": ["control_delay_ns", "settle_time_ns", "cdac_residue_lsb", "fine_residue_lsb",
+                     "ladder_residue_lsb", "vref_residue_mv", "vref_held_residue_lsb",
+                     "heavy_event_residue_lsb", "residue_lsb"],
+    "tap_sweep": ["fine_step_lsb", "tap_residue_lsb", "tap_residue_worst_code", "step_error_lsb",
+                  "step_error_worst_code", "residue_lsb"],
+    "fine_search": ["fine_residue_lsb", "fine_worst_code", "fine_worst_edge", "fine_worst_channel",
+                    "fine_worst_g", "coarse_residue_lsb", "coarse_worst_code", "coarse_worst_edge",
+                    "coarse_worst_channel", "coarse_worst_g", "sample_shift_a_lsb",
+                    "sample_shift_b_lsb", "sample_shift_lsb", "residue_lsb"],
+}
 
 
 # ------------------------------------------------------------------------------
@@ -258,29 +273,33 @@ def signed_reads(text, pattern, count, source):
 
 
 def settling_runs(header, netlist, root, folder):
-    """Worst residue of each kind in LSB, and the CPU minutes of the three runs."""
+    """Worst residue of each kind in LSB, each deck's figures, and the runs' CPU minutes."""
     bench = os.path.join(root, "benches")
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figures = {}
 
     text = run_batch(deck_from_bench(os.path.join(bench, "dac_settling.sp"), header, netlist, root),
                      folder, "settling_dac")
+    figures["dac_settling"] = read_figures(text, DECK_FIGURES["dac_settling"], "dac_settling")
     events = {int(event): (a, b) for event, a, b in signed_reads(
         text, rf"^event (\d+): residue_a = {NUMBER} residue_b = {NUMBER}$", 6, "dac_settling")}
 
     text = run_batch(deck_from_bench(os.path.join(bench, "tap_sweep.sp"), header, netlist, root),
                      folder, "settling_taps")
+    figures["tap_sweep"] = read_figures(text, DECK_FIGURES["tap_sweep"], "tap_sweep")
     steps = signed_reads(text, rf"^step {NUMBER}: code_a = {NUMBER} code_b = {NUMBER} "
                          rf"residue_a = {NUMBER} residue_b = {NUMBER}$", 16, "tap_sweep")
 
     text = run_batch(deck_from_bench(os.path.join(bench, "fine_search.sp"), header, netlist, root),
                      folder, "settling_search")
+    figures["fine_search"] = read_figures(text, DECK_FIGURES["fine_search"], "fine_search")
     searches = signed_reads(text, rf"^read {NUMBER}: edge_a = {NUMBER} edge_b = {NUMBER} "
                             rf"code_a = {NUMBER} code_b = {NUMBER} residue_a = {NUMBER} "
                             rf"residue_b = {NUMBER} held_a = {NUMBER} held_b = {NUMBER}$",
                             21, "fine_search")
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime) / 60
-    return settling_kinds(events, steps, searches), cpu
+    return settling_kinds(events, steps, searches), figures, cpu
 
 
 def settling_kinds(events, steps, searches):
@@ -427,7 +446,7 @@ def main():
         weights = read_figures(run_batch(deck_from_bench(
             os.path.join(root, "benches/dac_weights.sp"), header, netlist, root),
             folder, "dac_weights"), WEIGHT_NAMES + ["gain"], "dac_weights")
-        settling, settling_cpu = settling_runs(header, netlist, root, folder)
+        settling, deck_figures, settling_cpu = settling_runs(header, netlist, root, folder)
         harmonics = switch_harmonics(header, netlist, root, folder)
         capacitor_sigma, string_sigma, head, body = kit_mismatch(header, root, folder)
         array = array_capacitance(header, netlist, folder)
@@ -477,6 +496,9 @@ def main():
     for kind in SETTLING_KINDS + ("sample_shift",):
         print(f"settling_{kind}_lsb = {settling[kind]:.4f}")
     print(f"settling_cpu_min = {settling_cpu:.2f}")
+    for deck, values in deck_figures.items():
+        for name, value in values.items():
+            print(f"{deck}_{name} = {value:.6g}")
     print(f"switch_h2_dbc = {20 * np.log10(max(harmonics[1], 1e-12)):.2f}")
     print(f"switch_h3_dbc = {20 * np.log10(max(harmonics[2], 1e-12)):.2f}")
     print(f"ktc_noise_mv = {parameters.ktc_noise * 1e3:.4f}")

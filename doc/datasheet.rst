@@ -153,8 +153,8 @@ Comparator figures are the worst of -40 and 125 C at each corner.
    * - DC error, eight levels per channel from -431.5 to +442.5 LSB about
        mid-scale (codes 80 to 954)
      - at most 4 LSB
-     - 3 LSB at tt and ff_hot, 2 LSB at ss_cold, over this span only; nearer
-       full scale the error grows with the gain error
+     - 3 LSB at tt and ff_hot, 2 LSB at ss_cold, over this span only, and
+       the error grows with the gain error nearer full scale
      - adc_dc, transistors with co-simulated logic
    * - Gain error, line fitted to the sixteen DC codes
      - printed
@@ -218,16 +218,16 @@ Comparator figures are the worst of -40 and 125 C at each corner.
    * - DAC, tree and vref residue at a decision
      - at most 0.25 LSB
      - 0.213 LSB at ss_cold
-     - dac_settling, schematic
+     - dac_settling in the model bench, schematic
    * - Fine-search residue at a decision
      - at most 0.25 LSB
-     - 0.205 LSB at ss_cold (0.063 at tt, 0.048 at ff_hot)
-     - fine_search, schematic (tt and ff_hot by ``make fine-search-corners``
-       on commit 090ca4d)
+     - 0.205 LSB at ss_cold (0.063 at tt, 0.042 at ff_hot)
+     - fine_search in the model bench, schematic (the model's runs in the
+       CI run of commit c1b1ee7)
    * - Tap residue, every tap
      - at most 0.25 LSB
      - 0.221 LSB at ss_cold
-     - tap_sweep, schematic
+     - tap_sweep in the model bench, schematic
 
 The whole specification is met at the three corners. The trim range stretch
 goal of 15 mV is not met (8.48 mV at ss_cold), because the step must stay

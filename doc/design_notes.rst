@@ -575,6 +575,16 @@ showed them.
    decisions in dfxtp_1 and the model's cell list lacked it. The cell is on
    the list.
 
+6.23 CI over its CPU budget with the settling decks run twice
+   The CI run of commit c1b1ee7 took 200.5 CPU minutes, over the budget of
+   200, while three runs of the same circuits took 164.4 to 191.7. The
+   model and the settling rows each ran dac_settling and tap_sweep at every
+   corner and fine_search at ss_cold, with identical figures. The model
+   now prints each deck's figures under the deck's name and the rows read
+   them there. The fault swapped_tree_selects, which would otherwise rerun
+   the model, is caught by tap_sweep in ``signoff/crossed.toml`` (16.4 LSB
+   at ss, 1.71 V and 125 C, ``signoff run --only faults``).
+
 7 Comparator layout
 ===================
 

@@ -15,15 +15,15 @@ specification and the plan, and who worked concrete cases through it by
 reading and arithmetic. A second reading of the plan later added the cases
 R2-1 to R2-3. After the first cut, a review of its netlists and of short
 benches rerun at ss_cold and ff_hot, and a review of the revised plan by
-arithmetic, added R3-1 to R3-15, and the review of the model, the
-measurement code and the logic added R4-1 to R4-9. A review of the built
-converter, its model, logic and claims, and of the plan's sections on worst
-cases and the drawn channel, found R5-1 to R5-16, of which the worst cases,
-the comparator's reads, the CI time, the logic netlist and delays, the
-model's terms and the switch bench's floor are covered here (R5-1 to R5-12,
-R5-14 and R5-15). A review of the power bench found R6-1, and one of the
-documents found R6-2. Each row gives the failing case, its severity, the fix
-and the run or test that covers it. A row whose cover is not
+arithmetic, added R3-1 to R3-15, and the review of the model, the measurement
+code and the logic added R4-1 to R4-9. A review of the built converter, its
+model, logic and claims, and of the plan's sections on worst cases and the
+drawn channel, found R5-1 to R5-16, of which the worst cases, the comparator's
+reads, the CI time, the logic netlist and delays, the model's terms and the
+switch bench's floor are covered here (R5-1 to R5-12, R5-14 and R5-15). A
+review of the power bench found R6-1, one of the documents found R6-2, and the
+CI run that closed it found R6-3. Each row gives the failing case, its
+severity, the fix and the run or test that covers it. A row whose cover is not
 built yet says so, and the missing part is listed in ``signoff/pending``.
 
 2 Findings
@@ -289,8 +289,9 @@ The findings and their cover are listed in the table below.
        converter run at every corner.
      - Moderate
      - The planted swap of two tree selects is aimed at tap_sweep.
-     - The fault swapped_tree_selects (tap_settling). Run once in adc_dc at
-       tt outside CI, see the README.
+     - The fault swapped_tree_selects (tap_settling in
+       ``signoff/crossed.toml``). Run once in adc_dc at tt outside CI, see
+       the README.
    * - R3-13
      - A layout slip in the comparator could pass unseen.
      - Moderate
@@ -378,9 +379,8 @@ The findings and their cover are listed in the table below.
        weakest taps and reads every decision. The trees' NMOS widened to
        6 um on levels 1 to 3 and 4 um on levels 0 and 4, which leaves
        0.202 LSB at ss_cold (design notes 3.4 and 3.5).
-     - fine_settling at ss_cold in CI, tt and ff_hot by ``make
-       fine-search-corners``; tap_settling and dac_settling rerun on the new
-       tree.
+     - fine_settling at every corner in CI, from the model's fine_search
+       runs; tap_settling and dac_settling rerun on the new tree.
    * - R5-2
      - A full-scale step between two samples of one channel lands inside the
        other channel's tracking window with the gate fully boosted, which no
@@ -499,7 +499,8 @@ The findings and their cover are listed in the table below.
    * - R5-14
      - The new cases add CPU to a CI run already over its budget.
      - Moderate
-     - fine_settling runs at ss_cold alone, with the levers of R5-4.
+     - fine_search runs once a corner, in the model bench, with the levers
+       of R5-4.
      - The README's CPU table: fine_search 4.3 CPU minutes and
        comparator_offset 7.8 at three corners in the run of 99.9 minutes
        (8.3 and 9.6 at two corners in the slower run of 158.7).
@@ -533,3 +534,11 @@ The findings and their cover are listed in the table below.
      - Minor
      - The datasheet and README rows name the span.
      - dc_codes and convert_typical, adc_dc.
+   * - R6-3
+     - The CI run of commit c1b1ee7 took 200.5 CPU minutes, over the
+       200-minute budget, while the model and the settling rows each ran
+       dac_settling, tap_sweep and fine_search.
+     - Major
+     - The settling rows read the model's runs, and swapped_tree_selects
+       moved to ``signoff/crossed.toml``.
+     - The README's CPU figures.

@@ -92,8 +92,8 @@ project's 3.6 sigma trim cover goal.
 
 | Row | Limit | Figure | Run (bench, corner, netlist) |
 |---|---|---|---|
-| convert_typical | at most 4 LSB | 3 LSB, both channels, at eight levels from -431.5 to +442.5 LSB; nearer full scale the error grows with the gain error | adc_dc, tt, schematic with the extracted comparator and co-simulated logic |
-| dc_codes | at most 4 LSB | 3 LSB at tt and ff_hot, 2 LSB at ss_cold, at eight levels from -431.5 to +442.5 LSB; nearer full scale the error grows with the gain error | adc_dc, each corner, as above |
+| convert_typical | at most 4 LSB | 3 LSB, both channels, at eight levels from -431.5 to +442.5 LSB, and the error grows with the gain error nearer full scale | adc_dc, tt, schematic with the extracted comparator and co-simulated logic |
+| dc_codes | at most 4 LSB | 3 LSB at tt and ff_hot, 2 LSB at ss_cold, at eight levels from -431.5 to +442.5 LSB, and the error grows with the gain error nearer full scale | adc_dc, each corner, as above |
 | power | at most 0.8 mW | 0.741 mW (vdd 0.562, vref 0.180) | adc_power, tt, schematic with the extracted comparator and the routed logic with its wire loads |
 | comparator_noise | at most 0.6 mV | 0.295 mV, .noise estimate | comparator_noise, ff_hot at 125 C, extracted |
 | comparator_noise_stretch | at most 0.4 mV | 0.295 mV, .noise estimate | comparator_noise, ff_hot at 125 C, extracted |
@@ -108,9 +108,9 @@ project's 3.6 sigma trim cover goal.
 | channel_offset_untrimmed | printed | 0.098 to 4.49 mV, within 0.05 mV | channel_offset, tt, ten seeds, as above |
 | switch_sfdr | at least 68 dB | 94.69 dB, floor 120.86 dB (110.66 at tt, floor 124.87; 104.93 at ff_hot, floor 116.43) | switch_sfdr, ss_cold, schematic with the extracted comparator |
 | switch_stress (project) | at most 1.95 V | 1.919 V (1.835 at tt, 1.771 at ss_cold) | switch_sfdr with full-scale steps inside and outside a tracking window, ff_hot, as above |
-| dac_settling (project) | at most 0.25 LSB | 0.213 LSB (0.030 at tt, 0.057 at ff_hot) | dac_settling, ss_cold, schematic with the extracted comparator |
-| fine_settling (project) | at most 0.25 LSB | 0.205 LSB | fine_search, ss_cold, as above |
-| tap_settling (project) | at most 0.25 LSB | 0.221 LSB (0.064 at tt, 0.062 at ff_hot) | tap_sweep, ss_cold, as above |
+| dac_settling (project) | at most 0.25 LSB | 0.213 LSB (0.030 at tt, 0.057 at ff_hot) | dac_settling in the model bench, ss_cold, schematic with the extracted comparator |
+| fine_settling (project) | at most 0.25 LSB | 0.205 LSB (0.063 at tt, 0.042 at ff_hot, the model's runs in the CI run of commit c1b1ee7) | fine_search in the model bench, ss_cold, as above |
+| tap_settling (project) | at most 0.25 LSB | 0.221 LSB (0.064 at tt, 0.062 at ff_hot) | tap_sweep in the model bench, ss_cold, as above |
 | dac_dnl (project) | at most 0.5 LSB | 0.162 LSB at ff_hot (0.134 at tt, 0.118 at ss_cold) | dac_weights, every corner, schematic |
 | model_sndr | at least 57 dB | 58.87 dB at ss_cold (60.30 at tt, 59.99 at ff_hot) | model, every corner, from this corner's block runs |
 | model_sndr_stretch | at least 58.5 dB | as above | as above |
@@ -157,9 +157,11 @@ side p through taps 23 to 27, and searches that end at taps 14 to 17), with
 the other channel sampling and taking its MSB down beside them. At ss_cold
 the worst fine decision leaves 0.205 LSB (the move from tap 16 to 24), the
 worst coarse decision beside the other channel's fine moves 0.130 LSB, and
-the other channel's fine moves shift a sample by at most 0.020 LSB.
-`make fine-search-corners` runs it at tt and ff_hot, which gave 0.063 and
-0.048 LSB on the tree of commit 090ca4d (`signoff sim`). switch_sfdr takes
+the other channel's fine moves shift a sample by at most 0.020 LSB. The
+model bench runs dac_settling, tap_sweep and fine_search at each corner for
+its residues and prints each deck's figures again under the deck's name
+(model.fine_search_residue_lsb and the like), and the three settling rows
+read them there, so each deck runs once a corner. switch_sfdr takes
 its SFDR from a 16-sample record of 3 cycles, run once at the deck's
 tolerances and once at tighter ones. The largest bin of their difference is
 the bench's floor, printed as floor_db, and an SFDR above it would be
@@ -219,14 +221,16 @@ minutes at tt in a `signoff sim` run with them on the logic of commit 465c53b,
 against 8.3 CPU minutes without), and the switch benches and the model's
 switch runs use the sparse solver, which took 6.0 minutes for switch_sfdr at
 ff_hot against 3.9 CPU minutes a corner with KLU (design note 1.14). The CI
-runs of commits 580e72e and c06ac34, which change only documents and a
-comment, took 164.4 and 191.7 CPU minutes on the same machine, so runs of one
-tree differ by up to 17 % and the highest leaves 8.3 minutes under the 200
-CPU-minute budget. By arithmetic, a machine of two cores needs about 96
-minutes of wall time for the highest (191.7 / 2). The run of commit 626085a
-took 1.6 times the CPU time of the same work on a slower machine, which would
-bring the run of 26ba318 to about 282 CPU minutes and over CI's 120 minutes on
-two cores. The model's settling and switch runs repeat runs that the rows make
+runs of commits 580e72e, c06ac34 and c1b1ee7, which change only documents and
+a comment, took 164.4, 191.7 and 200.5 CPU minutes on the same machine, so
+runs of one tree differ by up to 22 %, and the last was over the 200
+CPU-minute budget. The settling rows therefore read the model's own runs of
+their decks, and the fault swapped_tree_selects runs in `signoff/crossed.toml`
+(design review, R6-3). By arithmetic, a machine of two cores needed about 100
+minutes of wall time for the run of c1b1ee7 (200.5 / 2). The run of commit
+626085a took 1.6 times the CPU time of the same work on a slower machine,
+which would bring the run of 26ba318 to about 282 CPU minutes and over CI's
+120 minutes on two cores. The model's switch runs repeat switch_sfdr's records
 at the same corners, and they are the next cut.
 
 | Bench | Runs in CI | Run minutes, 26ba318 | CPU minutes, 465c53b |
@@ -238,10 +242,10 @@ at the same corners, and they are the next cut.
 | adc_power | 1 | 13.6 | 8.3 |
 | comparator_offset | 30 samples at each corner | 10.7 | 7.8 |
 | switch_stress | 2 in `signoff/crossed.toml` | 10.3 | 4.0 |
-| tap_sweep | 3, and 1 in `signoff/crossed.toml` | 6.0 and 4.5 | 3.7 and 1.6 |
-| dac_settling | 3, and 1 in `signoff/crossed.toml` | 6.8 and 4.2 | 3.7 and 1.5 |
-| fault swapped_tree_selects | 3 runs of tap_sweep | 5.2 | 3.5 |
-| fine_search | 1 (ss_cold) | 4.4 | 3.0 |
+| tap_sweep | 1 in `signoff/crossed.toml` (and 3 in the model, also 3 on its own until commit c1b1ee7) | 6.0 and 4.5 | 3.7 and 1.6 |
+| dac_settling | 1 in `signoff/crossed.toml` (and 3 in the model, also 3 on its own until commit c1b1ee7) | 6.8 and 4.2 | 3.7 and 1.5 |
+| fault swapped_tree_selects | 1 run of tap_sweep in `signoff/crossed.toml` (3 until commit c1b1ee7) | 5.2 | 3.5 |
+| fine_search | 3 in the model (also 1 on its own at ss_cold until commit c1b1ee7) | 4.4 | 3.0 |
 | comparator_trim | 3, and 3 in `signoff/comparator.toml` | 4.1 and 5.0 | 2.3 and 2.3 |
 | comparator_speed | 3, both temperatures | 4.1 | 1.8 |
 | dac_weights | 3 | 1.2 | 0.9 |
@@ -272,15 +276,18 @@ logic through the stock OpenROAD flow with its routed Verilog, JSON and
 transistor netlists and the logic delays that the decks read), runs `make test`, prints the pending list and then runs `signoff run` on every configuration in `signoff/`:
 `lofsartwin.toml` (every row of the specification, kind models),
 `comparator.toml` (the drawn comparator's DRC, LVS and trim step, kind analog)
-and `crossed.toml` (the crossed corners kept as rows). The two small
+and `crossed.toml` (the crossed corners kept as rows, and the planted fault
+swapped_tree_selects). The two small
 configurations run beside the converter's, each to its own log, which
 `.ci/run` prints once all three have finished.
 
 Four planted faults run in CI, each a patch applied to a copy whose first
 lines say that it is a deliberate test bug. swapped_tree_selects exchanges the
-select inputs of levels 3 and 4 of tap_tree and fails tap_settling (a 16.4 LSB
-step error at every corner in the CI run of commit 26ba318, and 0.322 LSB in
-fine_search at ss_cold, run once outside CI on commit 090ca4d). Run once in adc_dc at tt outside CI (commit 215ab2c), it
+select inputs of levels 3 and 4 of tap_tree and fails tap_settling in
+`signoff/crossed.toml`, where tap_sweep runs on its own (a 16.4 LSB step
+error at ss, 1.71 V and 125 C in a `signoff run --only faults` of that
+configuration, as at every corner in the CI run of commit 26ba318, and 0.322
+LSB in fine_search at ss_cold, run once outside CI on commit 090ca4d). Run once in adc_dc at tt outside CI (commit 215ab2c), it
 gave a 9 LSB error. missing_array_unit leaves one of the eight units of
 capacitor bit 3 out of the array and fails dac_dnl (33.2 LSB at every corner
 in the CI run of commit 26ba318). The model takes its DAC weights from the same
@@ -292,9 +299,8 @@ stock flow on the patched RTL, and fails logic_bench on the routed netlist
 (14172 failed checks in the CI run of commit 26ba318). trim_unit_open removes the via that joins one bit-3 trim unit to
 drain_p in the layout, and fails LVS.
 
-Five records run outside CI as make targets. `make channel-offset-cold` runs
-channel_offset at ss_cold with the ten seeds of the row, `make
-fine-search-corners` runs fine_search at tt and ff_hot, `make layout`
+Four records run outside CI as make targets. `make channel-offset-cold` runs
+channel_offset at ss_cold with the ten seeds of the row, `make layout`
 redraws the comparator, and `make plots` draws the datasheet's spectrum,
 DNL and INL, and trim plots through the model and prints the pairs trimmed
 at tt read at the other corners (recorded in the datasheet, section 7).
