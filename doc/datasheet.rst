@@ -222,8 +222,8 @@ Comparator figures are the worst of -40 and 125 C at each corner.
    * - Fine-search residue at a decision
      - at most 0.25 LSB
      - 0.205 LSB at ss_cold (0.063 at tt, 0.042 at ff_hot)
-     - fine_search in the model bench, schematic (the model's runs in the
-       CI run of commit c1b1ee7)
+     - fine_search in the model bench, schematic (tt and ff_hot from the CI
+       run of commit 3fe62c1)
    * - Tap residue, every tap
      - at most 0.25 LSB
      - 0.221 LSB at ss_cold

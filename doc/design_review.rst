@@ -541,4 +541,4 @@ The findings and their cover are listed in the table below.
      - Major
      - The settling rows read the model's runs, and swapped_tree_selects
        moved to ``signoff/crossed.toml``.
-     - The README's CPU figures.
+     - The README's CPU figures, 163.3 CPU minutes for commit 3fe62c1.

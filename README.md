@@ -109,7 +109,7 @@ project's 3.6 sigma trim cover goal.
 | switch_sfdr | at least 68 dB | 94.69 dB, floor 120.86 dB (110.66 at tt, floor 124.87; 104.93 at ff_hot, floor 116.43) | switch_sfdr, ss_cold, schematic with the extracted comparator |
 | switch_stress (project) | at most 1.95 V | 1.919 V (1.835 at tt, 1.771 at ss_cold) | switch_sfdr with full-scale steps inside and outside a tracking window, ff_hot, as above |
 | dac_settling (project) | at most 0.25 LSB | 0.213 LSB (0.030 at tt, 0.057 at ff_hot) | dac_settling in the model bench, ss_cold, schematic with the extracted comparator |
-| fine_settling (project) | at most 0.25 LSB | 0.205 LSB (0.063 at tt, 0.042 at ff_hot, the model's runs in the CI run of commit c1b1ee7) | fine_search in the model bench, ss_cold, as above |
+| fine_settling (project) | at most 0.25 LSB | 0.205 LSB (0.063 at tt, 0.042 at ff_hot, CI run of commit 3fe62c1) | fine_search in the model bench, ss_cold, as above |
 | tap_settling (project) | at most 0.25 LSB | 0.221 LSB (0.064 at tt, 0.062 at ff_hot) | tap_sweep in the model bench, ss_cold, as above |
 | dac_dnl (project) | at most 0.5 LSB | 0.162 LSB at ff_hot (0.134 at tt, 0.118 at ss_cold) | dac_weights, every corner, schematic |
 | model_sndr | at least 57 dB | 58.87 dB at ss_cold (60.30 at tt, 59.99 at ff_hot) | model, every corner, from this corner's block runs |
@@ -203,54 +203,58 @@ the CI run.
 | ff, 1.71 V, -40 C | switch_sfdr, switch_stress | 2.171 V from a false operating point of the bench (vdd at 1.59 V), which now sets its supplies and fails on a false one; 1.747 V with the steps inside a tracking window (switch_stress in signoff/crossed.toml, CI run of commit 26ba318) |
 | ff, 1.89 V, -40 C | switch_sfdr, switch_stress | 1.924 V with the steps inside a tracking window, the largest stress of any corner, at the switch's first turn-on (switch_stress in signoff/crossed.toml, CI run of commit 26ba318) |
 
-The whole CI run of commit 26ba318 took 176.1 CPU minutes (10450 s user and
-115 s system, `/usr/bin/time -v`) and 29.8 minutes of wall time on eight
-cores with nothing else running, against 123.2 CPU minutes for commit
-465c53b. The run time of each bench is listed below, taken from the times
-of the files in each run's folder (from its netlist to its last output). A
-run among more runs than cores takes longer than its CPU time, so these
-times sum to 192 minutes, and the model, which runs some of its decks side
-by side, took 20.5 CPU minutes at tt alone in a separate run on a quiet
-machine (`/usr/bin/time -v signoff sim`). The last column is the CPU time
-of each bench in the CI run of commit 465c53b, sampled from the kernel every
-2 s.
+The whole CI run of commit 3fe62c1 took 163.3 CPU minutes (9689 s user and
+106 s system, `/usr/bin/time -v`) and 30.0 minutes of wall time on eight cores
+with nothing else running. The run time of each bench is listed below, taken
+from the times of the files in each run's folder (from its netlist to its last
+output). A run among more runs than cores takes longer than its CPU time, so
+these times sum to 185 minutes, and the model, which runs some of its decks
+side by side, took 20.5 CPU minutes at tt alone in a separate run on a quiet
+machine (`/usr/bin/time -v signoff sim`, on the tree of commit 26ba318). The
+last column is the CPU time of each bench in the CI run of commit 465c53b,
+123.2 CPU minutes in all, sampled from the kernel every 2 s.
 
-The growth came with two changes, which were not timed apart in CI. The kit
-cells from their extracted layout are in every bench (adc_power took 10.3
-minutes at tt in a `signoff sim` run with them on the logic of commit 465c53b,
-against 8.3 CPU minutes without), and the switch benches and the model's
-switch runs use the sparse solver, which took 6.0 minutes for switch_sfdr at
-ff_hot against 3.9 CPU minutes a corner with KLU (design note 1.14). The CI
-runs of commits 580e72e, c06ac34 and c1b1ee7, which change only documents and
-a comment, took 164.4, 191.7 and 200.5 CPU minutes on the same machine, so
-runs of one tree differ by up to 22 %, and the last was over the 200
-CPU-minute budget. The settling rows therefore read the model's own runs of
-their decks, and the fault swapped_tree_selects runs in `signoff/crossed.toml`
-(design review, R6-3). By arithmetic, a machine of two cores needed about 100
-minutes of wall time for the run of c1b1ee7 (200.5 / 2). The run of commit
-626085a took 1.6 times the CPU time of the same work on a slower machine,
-which would bring the run of 26ba318 to about 282 CPU minutes and over CI's
-120 minutes on two cores. The model's switch runs repeat switch_sfdr's records
-at the same corners, and they are the next cut.
+The growth since 465c53b came with two changes, which were not timed apart in
+CI. The kit cells from their extracted layout are in every bench (adc_power
+took 10.3 minutes at tt in a `signoff sim` run with them on the logic of
+commit 465c53b, against 8.3 CPU minutes without), and the switch benches and
+the model's switch runs use the sparse solver, which took 6.0 minutes for
+switch_sfdr at ff_hot against 3.9 CPU minutes a corner with KLU (design note
+1.14). The CI runs of commits 26ba318, 580e72e, c06ac34 and c1b1ee7, whose
+circuits and benches are alike, took 176.1, 164.4, 191.7 and 200.5 CPU minutes
+on the same machine, up to 22 % apart, and the last was over the 200
+CPU-minute budget. There the model and the settling rows each ran dac_settling
+and tap_sweep at every corner and fine_search at ss_cold, with identical
+figures, and the fault swapped_tree_selects ran tap_sweep three more times.
+The rows now read the model's runs and the fault runs once in
+`signoff/crossed.toml` (design review, R6-3). In the run of c1b1ee7 the runs
+so removed took 24.5 run minutes, against 3.8 for the fault's one run now, and
+the rest of the drop to 163.3 CPU minutes is the machine's spread. By
+arithmetic, a machine of two cores needs about 82 minutes of wall time for the
+run of 3fe62c1 (163.3 / 2), and about 100 minutes at 22 % more. The run of
+commit 626085a took 1.6 times the CPU time of the same work on a slower
+machine, which would bring this run to about 261 CPU minutes and over CI's 120
+minutes on two cores. The model's switch runs repeat switch_sfdr's records at
+the same corners, and they are the next cut.
 
-| Bench | Runs in CI | Run minutes, 26ba318 | CPU minutes, 465c53b |
+| Bench | Runs in CI | Run minutes, 3fe62c1 | CPU minutes, 465c53b |
 |---|---|---|---|
-| model | 3 | 48.4 (20.5 CPU minutes at tt alone) | 34.3 |
-| switch_sfdr | 3 | 25.0 | 11.7 |
-| channel_offset | 10 samples | 18.8 | 13.3 |
-| adc_dc | 3 | 18.4 | 9.8 |
-| adc_power | 1 | 13.6 | 8.3 |
-| comparator_offset | 30 samples at each corner | 10.7 | 7.8 |
-| switch_stress | 2 in `signoff/crossed.toml` | 10.3 | 4.0 |
-| tap_sweep | 1 in `signoff/crossed.toml` (and 3 in the model, also 3 on its own until commit c1b1ee7) | 6.0 and 4.5 | 3.7 and 1.6 |
-| dac_settling | 1 in `signoff/crossed.toml` (and 3 in the model, also 3 on its own until commit c1b1ee7) | 6.8 and 4.2 | 3.7 and 1.5 |
-| fault swapped_tree_selects | 1 run of tap_sweep in `signoff/crossed.toml` (3 until commit c1b1ee7) | 5.2 | 3.5 |
-| fine_search | 3 in the model (also 1 on its own at ss_cold until commit c1b1ee7) | 4.4 | 3.0 |
-| comparator_trim | 3, and 3 in `signoff/comparator.toml` | 4.1 and 5.0 | 2.3 and 2.3 |
-| comparator_speed | 3, both temperatures | 4.1 | 1.8 |
-| dac_weights | 3 | 1.2 | 0.9 |
+| model | 3, each with its own dac_settling, tap_sweep and fine_search | 50.9 (20.5 CPU minutes at tt alone) | 34.3 |
+| switch_sfdr | 3 | 25.6 | 11.7 |
+| channel_offset | 10 samples | 21.6 | 13.3 |
+| adc_dc | 3 | 20.1 | 9.8 |
+| adc_power | 1 | 14.2 | 8.3 |
+| comparator_offset | 30 samples at each corner | 11.5 | 7.8 |
+| switch_stress | 2 in `signoff/crossed.toml` | 11.3 | 4.0 |
+| comparator_trim | 3, and 3 in `signoff/comparator.toml` | 4.6 and 5.1 | 2.3 and 2.3 |
+| tap_sweep | 1 in `signoff/crossed.toml` (3 more on its own in 465c53b) | 4.6 | 3.7 and 1.6 |
+| dac_settling | 1 in `signoff/crossed.toml` (3 more on its own in 465c53b) | 4.0 | 3.7 and 1.5 |
+| fault swapped_tree_selects | 1 run of tap_sweep in `signoff/crossed.toml` (3 in 465c53b) | 3.8 | 3.5 |
+| comparator_speed | 3, both temperatures | 3.8 | 1.8 |
+| dac_weights | 3 | 1.8 | 0.9 |
 | fault missing_array_unit | 3 runs of dac_weights | 1.1 | 0.9 |
 | comparator_noise | 3, both temperatures | 0.4 | 0.1 |
+| fine_search | in the model alone (1 more on its own at ss_cold in 465c53b) | in the model | 3.0 |
 | stock flow | 1 in `make test` (2.7 CPU minutes, flow_cpu_min), 1 for the fault channel_b_five_behind | not timed | 3.2 |
 | logic_bench, logic_flow, the comparator's DRC, LVS and extraction, the tests and the builds | 1 each | not timed | about 5.5 together |
 
