@@ -119,8 +119,9 @@ The converter is specified over the conditions below.
 5 Electrical characteristics
 ============================
 
-The characteristics below come from the CI run of commit 26ba318 on a clean
-clone, unless the table names another run. Each figure names its bench, its
+The characteristics below come from the CI run of commit 3fe62c1 on a clean
+clone, where every figure of the CI run of commit 26ba318 came out the same,
+unless the table names another run. Each figure names its bench, its
 corner and the netlist that gave it: the extracted comparator layout, the
 kit's standard cells from their extracted layout, the other blocks as
 schematic transistors with wire-load estimates, and the model
@@ -222,8 +223,7 @@ Comparator figures are the worst of -40 and 125 C at each corner.
    * - Fine-search residue at a decision
      - at most 0.25 LSB
      - 0.205 LSB at ss_cold (0.063 at tt, 0.042 at ff_hot)
-     - fine_search in the model bench, schematic (tt and ff_hot from the CI
-       run of commit 3fe62c1)
+     - fine_search in the model bench, schematic
    * - Tap residue, every tap
      - at most 0.25 LSB
      - 0.221 LSB at ss_cold

@@ -584,7 +584,8 @@ showed them.
    them there. The fault swapped_tree_selects, which would otherwise rerun
    the model, is caught by tap_sweep in ``signoff/crossed.toml`` (16.4 LSB
    at ss, 1.71 V and 125 C, ``signoff run --only faults``). The CI run of
-   commit 3fe62c1 took 163.3 CPU minutes with every figure unchanged.
+   commit 3fe62c1 took 163.3 CPU minutes with every earlier figure
+   unchanged.
 
 7 Comparator layout
 ===================

@@ -21,8 +21,8 @@ model, logic and claims, and of the plan's sections on worst cases and the
 drawn channel, found R5-1 to R5-16, of which the worst cases, the comparator's
 reads, the CI time, the logic netlist and delays, the model's terms and the
 switch bench's floor are covered here (R5-1 to R5-12, R5-14 and R5-15). A
-review of the power bench found R6-1, one of the documents found R6-2, and the
-CI run that closed it found R6-3. Each row gives the failing case, its
+review of the power bench found R6-1, one of the documents found R6-2, and a
+CI run over its CPU budget found R6-3. Each row gives the failing case, its
 severity, the fix and the run or test that covers it. A row whose cover is not
 built yet says so, and the missing part is listed in ``signoff/pending``.
 

@@ -79,9 +79,10 @@ The ports of the top cell are listed below.
 ## 3 Results
 
 The results are listed in the table below. Unless the Run column says
-otherwise, each figure comes from the CI run of commit 26ba318 on a clean
-clone with an empty HOME, and names the bench, the corner and the netlist
-that gave it. The comparator is the extracted layout in every bench that
+otherwise, each figure comes from the CI run of commit 3fe62c1 on a clean
+clone with an empty HOME, where every figure of the CI run of commit 26ba318
+came out the same, and names the bench, the corner and the netlist that gave
+it. The comparator is the extracted layout in every bench that
 holds it, the kit's standard cells are simulated from their extracted
 layout in every bench, and every other block is schematic transistors with
 wire-load estimates. Comparator figures are the worst of both ends of the temperature
@@ -109,7 +110,7 @@ project's 3.6 sigma trim cover goal.
 | switch_sfdr | at least 68 dB | 94.69 dB, floor 120.86 dB (110.66 at tt, floor 124.87; 104.93 at ff_hot, floor 116.43) | switch_sfdr, ss_cold, schematic with the extracted comparator |
 | switch_stress (project) | at most 1.95 V | 1.919 V (1.835 at tt, 1.771 at ss_cold) | switch_sfdr with full-scale steps inside and outside a tracking window, ff_hot, as above |
 | dac_settling (project) | at most 0.25 LSB | 0.213 LSB (0.030 at tt, 0.057 at ff_hot) | dac_settling in the model bench, ss_cold, schematic with the extracted comparator |
-| fine_settling (project) | at most 0.25 LSB | 0.205 LSB (0.063 at tt, 0.042 at ff_hot, CI run of commit 3fe62c1) | fine_search in the model bench, ss_cold, as above |
+| fine_settling (project) | at most 0.25 LSB | 0.205 LSB (0.063 at tt, 0.042 at ff_hot) | fine_search in the model bench, ss_cold, as above |
 | tap_settling (project) | at most 0.25 LSB | 0.221 LSB (0.064 at tt, 0.062 at ff_hot) | tap_sweep in the model bench, ss_cold, as above |
 | dac_dnl (project) | at most 0.5 LSB | 0.162 LSB at ff_hot (0.134 at tt, 0.118 at ss_cold) | dac_weights, every corner, schematic |
 | model_sndr | at least 57 dB | 58.87 dB at ss_cold (60.30 at tt, 59.99 at ff_hot) | model, every corner, from this corner's block runs |
@@ -197,7 +198,7 @@ the CI run.
 | ff, 1.71 V, -40 C | dac_settling, tap_sweep | 0.178 LSB, 0.045 LSB, and tap_sweep 0.032 LSB on the tree of commit 626085a |
 | ff, 1.89 V, 125 C, high R and C | dac_settling, tap_sweep | 0.028 LSB, 0.075 LSB, and tap_sweep 0.070 LSB on the tree of commit 626085a |
 | ss, 1.71 V, -40 C, low R and C | dac_settling, tap_sweep | 0.207 LSB, 0.079 LSB, and tap_sweep 0.116 LSB on the tree of commit 626085a |
-| all four | fine_search | at most 0.160 LSB (ss, 1.71 V, 125 C) on the tree of commit 626085a |
+| all four | fine_search | at most 0.160 LSB (ss, 1.71 V, 125 C) on the tree of commit 626085a, and 0.163 LSB at ss, 1.71 V and 125 C on the tree of commit c3aba68 (`signoff sim` from a copy of `signoff/crossed.toml` with fine_search added), against 0.205 LSB at ss_cold |
 | all four | comparator_trim, comparator_speed | step at most 0.83 mV, range at least 7.45 mV, decision at most 2.09 ns |
 | ss, 1.71 V, 125 C; ss, 1.71 V, -40 C, low R and C; ff, 1.89 V, 125 C, high R and C | switch_sfdr | stress 1.741, 1.758 and 1.921 V, SFDR 84.2, 84.3 and 93.8 dB |
 | ff, 1.71 V, -40 C | switch_sfdr, switch_stress | 2.171 V from a false operating point of the bench (vdd at 1.59 V), which now sets its supplies and fails on a false one; 1.747 V with the steps inside a tracking window (switch_stress in signoff/crossed.toml, CI run of commit 26ba318) |
@@ -229,13 +230,14 @@ figures, and the fault swapped_tree_selects ran tap_sweep three more times.
 The rows now read the model's runs and the fault runs once in
 `signoff/crossed.toml` (design review, R6-3). In the run of c1b1ee7 the runs
 so removed took 24.5 run minutes, against 3.8 for the fault's one run now, and
-the rest of the drop to 163.3 CPU minutes is the machine's spread. By
-arithmetic, a machine of two cores needs about 82 minutes of wall time for the
-run of 3fe62c1 (163.3 / 2), and about 100 minutes at 22 % more. The run of
-commit 626085a took 1.6 times the CPU time of the same work on a slower
-machine, which would bring this run to about 261 CPU minutes and over CI's 120
-minutes on two cores. The model's switch runs repeat switch_sfdr's records at
-the same corners, and they are the next cut.
+the rest of the drop to 163.3 CPU minutes is the machine's spread. The CI run
+of commit c3aba68, which changes only documents, took 152.6 CPU minutes and
+27.5 minutes on eight cores. By arithmetic, a machine of two cores needs about
+82 minutes of wall time for the run of 3fe62c1 (163.3 / 2), and about 100
+minutes at 22 % more. The run of commit 626085a took 1.6 times the CPU time of
+the same work on a slower machine, which would bring this run to about 261 CPU
+minutes and over CI's 120 minutes on two cores. The model's switch runs repeat
+switch_sfdr's records at the same corners, and they are the next cut.
 
 | Bench | Runs in CI | Run minutes, 3fe62c1 | CPU minutes, 465c53b |
 |---|---|---|---|
@@ -255,7 +257,7 @@ the same corners, and they are the next cut.
 | fault missing_array_unit | 3 runs of dac_weights | 1.1 | 0.9 |
 | comparator_noise | 3, both temperatures | 0.4 | 0.1 |
 | fine_search | in the model alone (1 more on its own at ss_cold in 465c53b) | in the model | 3.0 |
-| stock flow | 1 in `make test` (2.7 CPU minutes, flow_cpu_min), 1 for the fault channel_b_five_behind | not timed | 3.2 |
+| stock flow | 1 in `make test` (2.5 CPU minutes, flow_cpu_min, in the CI run of commit c3aba68), 1 for the fault channel_b_five_behind | 1.9 and 2.2, from the file times of build/flow and of the fault's folder in the CI run of commit c3aba68 | 3.2 |
 | logic_bench, logic_flow, the comparator's DRC, LVS and extraction, the tests and the builds | 1 each | not timed | about 5.5 together |
 
 ## 4 Use
@@ -289,8 +291,8 @@ Four planted faults run in CI, each a patch applied to a copy whose first
 lines say that it is a deliberate test bug. swapped_tree_selects exchanges the
 select inputs of levels 3 and 4 of tap_tree and fails tap_settling in
 `signoff/crossed.toml`, where tap_sweep runs on its own (a 16.4 LSB step
-error at ss, 1.71 V and 125 C in a `signoff run --only faults` of that
-configuration, as at every corner in the CI run of commit 26ba318, and 0.322
+error at ss, 1.71 V and 125 C in the CI run of commit 3fe62c1, as at every
+corner in the CI run of commit 26ba318, and 0.322
 LSB in fine_search at ss_cold, run once outside CI on commit 090ca4d). Run once in adc_dc at tt outside CI (commit 215ab2c), it
 gave a 9 LSB error. missing_array_unit leaves one of the eight units of
 capacitor bit 3 out of the array and fails dac_dnl (33.2 LSB at every corner
